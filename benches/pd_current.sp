@@ -1,0 +1,51 @@
+* pd_current: power-down entered from a running overrange conversion
+* ============================================================================
+* pd_current.sp   analog power-down current after an overrange ramp
+* ============================================================================
+.include $ROOT/spice/adc_core.spice
+.model adc_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/adc_ctrl"]
+
+* ---------------------------------------------------------------------------
+* Supplies and stimulus
+* ---------------------------------------------------------------------------
+VDD   vdd   0 {vdd}
+VDDD  vddd  0 {vdd}
+VREF  vref  0 {vref}
+
+* The input sits above the ramp's reach at count 1023 at every corner, so the
+* ramp is still running at about count 1000 when power-down is asserted.
+VCLK  clk_s   0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
+VPD   pd_s    0 pwl(0 {vdd} 1u {vdd} 1.002u 0 122u 0 122.002u {vdd})
+VSTRT start_s 0 pwl(0 0 22u 0 22.002u {vdd} 22.3u {vdd} 22.302u 0)
+VIN   vin_s   0 1.4
+RCLK  clk_s   clk   1k
+RPD   pd_s    pd    1k
+RSTRT start_s start 1k
+RVIN  vin_s   vin   1k
+
+XADC vdd vddd 0 vref vin clk pd start eoc ready d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 adc_core
+
+.control
+save v(vdd) v(xadc.ramp) v(xadc.rst) i(vdd) i(vref)
+* Gear integration, because trapezoidal steps let the branch current of a
+* supply source drift after the circuit has settled.
+option method=gear
+tran 10n 162u
+let vsup = v(vdd)[0]
+let vhalf = 0.5 * vsup
+
+meas tran ramp_at_entry find v(xadc.ramp) at=121.9u
+meas tran ramp_max max v(xadc.ramp) from=122u to=162u
+meas tran i_vdd avg i(vdd) from=152u to=162u
+meas tran i_vref avg i(vref) from=152u to=162u
+meas tran rst_in_pd min v(xadc.rst) from=122.1u to=162u
+let current_na = -1e9 * (i_vdd + i_vref)
+let ramp_peak_v = ramp_max
+let ramp_entry_v = ramp_at_entry
+let rst_low_v = rst_in_pd
+echo "current_na = $&current_na"
+echo "ramp_peak_v = $&ramp_peak_v"
+echo "ramp_entry_v = $&ramp_entry_v"
+echo "rst_low_v = $&rst_low_v"
+.endc
+.end

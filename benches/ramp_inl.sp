@@ -1,0 +1,74 @@
+ramp_inl: ramp span, start and linearity
+* ==========================================================================
+* ramp_inl.sp   ramp span, start and linearity
+* ==========================================================================
+
+* ==========================================================================
+* supplies and logic inputs
+* ==========================================================================
+VDD   vdd   0  {vdd}
+VREF  vref  0  {vref}
+
+VPD   pd_src  0  0
+RPD   pd_src  pd_a  1k
+XBPD  pd_a  0  0  vdd  vdd  pd  sky130_fd_sc_hd__buf_2
+
+* reset released at 15 us, on a rising clock edge, once the V-to-I loop has
+* settled from its operating point with the leg still open
+VRST  rst_src  0  PWL(0 {vdd} 15u {vdd} 15.0015u 0)
+RRST  rst_src  rst_a  1k
+XBRST rst_a  0  0  vdd  vdd  rst  sky130_fd_sc_hd__buf_2
+
+VCLK  clk_src  0  PULSE(0 {vdd} 0 1.5n 1.5n 48.5n 100n)
+RCLK  clk_src  clk_a  1k
+XBCLK clk_a  0  0  vdd  vdd  clk  sky130_fd_sc_hd__buf_2
+
+* ==========================================================================
+* blocks, comparator as the ramp's load
+* ==========================================================================
+XBIAS vdd 0 pd ib_ramp ib_comp bias
+XLAD  vref 0 pd vhigh vspan vlow ladder
+XDUT  vdd 0 pd ib_ramp vspan vlow rst clk ramp loop loop ramp_gen
+XCMP  vdd 0 pd ib_comp ramp vin cmp_out comparator
+VIN   vin 0 0.5
+
+.control
+save v(ramp) v(vhigh) v(vlow) v(rst)
+
+* The run stops once the ramp is 50 mV past VHIGH. Without a crossing it goes
+* on to 1250 counts after the release, so a miss is still measured.
+stop when v(ramp) > 0.95
+
+* The truncation-error factor is raised from 7 to 15 to cut the time spent on
+* the leg's clock edges by a quarter; at tt this moved inl_mv from 0.116 to
+* 0.125 mV and left high_count unchanged. A factor of 30 was not accurate.
+option trtol=15
+tran 20n 140u 0 100n
+
+let trel = -1
+let tcross = -1
+let t02 = -1
+let t08 = -1
+let start = -1
+meas tran trel when v(rst)=0.9 fall=1
+meas tran tcross when v(ramp)=v(vhigh) rise=1 from=15u
+meas tran t02 when v(ramp)=0.2 rise=1 from=15u
+meas tran t08 when v(ramp)=0.8 rise=1 from=15u
+let dv = v(ramp) - v(vlow)
+meas tran start find dv at=14.95u
+if trel > 0
+  if tcross > 0
+    let high_count = (tcross - trel)/100n
+    echo "high_count = $&high_count"
+  end
+  let start_mv = start*1000
+  echo "start_mv = $&start_mv"
+end
+if t08 > 0
+  let slope_mv_per_us = 600/((t08 - t02)*1e6)
+  echo "slope_mv_per_us = $&slope_mv_per_us"
+end
+wrdata ramp.txt v(ramp) v(rst)
+.endc
+
+.end

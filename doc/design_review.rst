@@ -1,0 +1,88 @@
+.. ===========================================================================
+.. design_review.rst   faults found in the plan and their fixes
+.. ===========================================================================
+
+Design review
+=============
+
+1. Result
+---------
+
+The plan was reviewed before design work from the specification and the plan alone, by
+reviewers who worked concrete cases at the worst corner without simulation. A second
+reading of the plan followed and added case SR-1. The table below lists each fault with its
+failing case, its severity, the fix or the reason there is none, and the bench or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - res_high_po and MIM both high at ss_cold stretch R_VI x C_R by 1.21 to 1.26, so a
+       pure RC span of 896 counts at tt takes 1086 to 1129 counts and misses 1023.
+     - high
+     - A switched-capacitor leg beside R_VI, clocked at 10 MHz, carries most of the V-to-I
+       current, so most of the slope scales with a MIM ratio and the clock. No trim and no
+       slope servo. The pure RC circuit is kept as the first recorded attempt.
+     - ``ramp_inl`` at ss_cold and its 40-sample set; ``runs/``
+   * - DR-2
+     - A pfet_01v8 mirror diode sits below the 0.8 V span at 1.7 V, ss, 0 C, and an
+       nfet_01v8 follower leaves the op-amp output 0.12 V.
+     - high
+     - pfet_01v8_lvt mirror and cascodes with long channels, nfet_01v8_lvt follower.
+     - ``vi_loop`` prints the diode node, follower drain-source voltage and op-amp output
+   * - DR-3
+     - With 0.100 V in, the ramp starts above the held value, the comparator is high before
+       release, and an edge-triggered capture reads 1023.
+     - high
+     - The controller captures on the synchronised level, less its latency, clamped at 0.
+     - ``adc_convert`` at 0.100 V (project row ``convert_low_code``); logic bench not built
+   * - DR-4
+     - An NMOS mirror load under a pfet_01v8_lvt pair drops the pair out of saturation at
+       0.1 to 0.2 V in at ff_hot.
+     - high
+     - Folded-cascode first stage with NMOS sinks near 0.2 V.
+     - ``comparator_range`` top and bottom (project row ``comparator_bottom``)
+   * - DR-5
+     - The HOLD-side input device draws its channel charge from HOLD as the ramp arrives:
+       1 to 2 counts on 2 pF against half a count.
+     - high
+     - C_H of 8 pF sized with the pair area; the droop window ends at the trip.
+     - ``th_droop`` change at the trip (judged) and after it (printed)
+   * - DR-6
+     - A pfet_01v8 half never conducts at 0.9 V at ss_cold, and the NMOS half alone takes 2 to
+       8 us against a 1.6 us track window.
+     - high
+     - pfet_01v8_lvt PMOS half, switches sized for acquisition and charge injection.
+     - ``th_droop`` acquisition case (project row ``th_acquisition``)
+   * - DR-7
+     - A power-down pull-down on the reset gate fights the buffer, and a gated-off switch
+       lets C_R lift RAMP to about 2.35 V as VLOW rises.
+     - medium
+     - ``rst_ramp`` is held high in power-down by the controller, so both plates follow VLOW.
+     - ``pd_current`` from an overrange conversion (project row ``pd_ramp_peak``)
+   * - DR-8
+     - The V-to-I loop lies wholly inside ``ramp_gen``, so no bench can break it.
+     - medium
+     - OA and FG are separate pins, joined in ``spice/adc_core.spice``.
+     - ``vi_loop`` with a Tian probe at every corner
+   * - DR-9
+     - Kit geometry terms put the 150 mV code near 184, and the offsets had no budget.
+     - medium
+     - R_VI and C_R sized from the kit's own terms, ladder bottom segment sized for both
+       currents, signed budget in the design notes, latency constant in the controller.
+     - ``ramp_inl.high_count`` at tt; ``adc_convert`` held-value error and ramp start
+   * - SR-1
+     - The only cure for DR-1 was to follow the V-to-I loop's design, but its smoothing
+       capacitance puts a pole inside that loop and it needs a clock port, so adding it
+       later reopens compensation, wake-up, ports and benches.
+     - high
+     - The switched-capacitor leg, its clock pin ``CLK`` and its smoothing are in the first
+       ``ramp_gen``, and the compensation and wake-up were designed with them.
+     - ``vi_loop``, ``wakeup`` and ``ramp_inl`` at every corner

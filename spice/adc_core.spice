@@ -1,0 +1,63 @@
+* ============================================================================
+* adc_core.spice   converter top level with boundary buffers
+* ============================================================================
+* Analog blocks run from VDD. The boundary buffers run from VDDD so that the
+* analog power-down current can be taken apart from the logic. The controller
+* itself is the d_cosim instance; its model card, naming the compiled logic,
+* comes from the bench.
+
+.subckt adc_core VDD VDDD VSS VREF VIN CLK PD START EOC READY
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
+
+* ---------------------------------------------------------------------------
+* Input buffers
+* ---------------------------------------------------------------------------
+XBCLK   CLK   VSS VSS VDDD VDDD clk_b   sky130_fd_sc_hd__buf_2
+XBPD    PD    VSS VSS VDDD VDDD pd_b    sky130_fd_sc_hd__buf_2
+XBSTART START VSS VSS VDDD VDDD start_b sky130_fd_sc_hd__buf_2
+XBCMP   cmp   VSS VSS VDDD VDDD cmp_b   sky130_fd_sc_hd__buf_2
+
+* ---------------------------------------------------------------------------
+* Controller
+* ---------------------------------------------------------------------------
+ATOBIT  [clk_b pd_b start_b cmp_b] [clk_d pd_d start_d cmp_d] adc_core_tobit
+ACTRL   [clk_d pd_d start_d cmp_d]
++       [track_d rst_d eoc_d ready_d c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] adc_ctrl_model
+ATOANA  [track_d rst_d] [track_l rst_l] adc_core_toana
+AFLAGS  [eoc_d ready_d c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
++       [EOC READY D9 D8 D7 D6 D5 D4 D3 D2 D1 D0] adc_core_toana
+
+.model adc_core_tobit adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
++ rise_delay=50p fall_delay=50p
+.model adc_core_toana dac_bridge out_low=0 out_high={vdd}
++ t_rise=200p t_fall=200p
+
+* ---------------------------------------------------------------------------
+* Output buffers to the analog switches
+* ---------------------------------------------------------------------------
+XBTRACK track_l VSS VSS VDDD VDDD track sky130_fd_sc_hd__buf_2
+XBRST   rst_l   VSS VSS VDDD VDDD rst   sky130_fd_sc_hd__buf_2
+
+* ---------------------------------------------------------------------------
+* Analog blocks
+* ---------------------------------------------------------------------------
+XBIAS  VDD VSS pd_b ib_ramp ib_comp bias
+XLAD   VREF VSS pd_b vhigh vspan vlow ladder
+XRAMP  VDD VSS pd_b ib_ramp vspan vlow rst clk_b ramp oa oa ramp_gen
+XTH    VDD VSS VIN track hold track_hold
+XCMP   VDD VSS pd_b ib_comp ramp hold cmp comparator
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+CWRAMP  ramp    VSS 25f
+CWHOLD  hold    VSS 20f
+CWVLOW  vlow    VSS 30f
+CWVSPAN vspan   VSS 15f
+CWIBR   ib_ramp VSS 15f
+CWIBC   ib_comp VSS 15f
+CWRST   rst     VSS 20f
+CWTRK   track   VSS 20f
+CWCLK   clk_b   VSS 20f
+
+.ends adc_core
