@@ -14,7 +14,11 @@ VREF  vref  0 {vref}
 
 * The input sits above the ramp's reach at count 1023 at every corner, so the
 * ramp is still running at about count 1000 when power-down is asserted.
-VCLK  clk_s   0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
+* The clock stops 8 us after power-down is entered. With it running, its
+* charge into the gates of the leg's gating logic averages to zero, but the
+* integration error of those pulses, about 0.5 nA either way, is larger than
+* the leakage that the figure is meant to show.
+VCLK  clk_s   0 pulse(0 {vdd} 50n 2n 2n 48n 100n 1300)
 VPD   pd_s    0 pwl(0 {vdd} 1u {vdd} 1.002u 0 122u 0 122.002u {vdd})
 VSTRT start_s 0 pwl(0 0 22u 0 22.002u {vdd} 22.3u {vdd} 22.302u 0)
 VIN   vin_s   0 1.4
@@ -30,15 +34,15 @@ save v(vdd) v(xadc.ramp) v(xadc.rst) i(vdd) i(vref)
 * Gear integration, because trapezoidal steps let the branch current of a
 * supply source drift after the circuit has settled.
 option method=gear
-tran 10n 162u
+tran 10n 142u
 let vsup = v(vdd)[0]
 let vhalf = 0.5 * vsup
 
 meas tran ramp_at_entry find v(xadc.ramp) at=121.9u
-meas tran ramp_max max v(xadc.ramp) from=122u to=162u
-meas tran i_vdd avg i(vdd) from=152u to=162u
-meas tran i_vref avg i(vref) from=152u to=162u
-meas tran rst_in_pd min v(xadc.rst) from=122.1u to=162u
+meas tran ramp_max max v(xadc.ramp) from=122u to=142u
+meas tran i_vdd avg i(vdd) from=132u to=142u
+meas tran i_vref avg i(vref) from=132u to=142u
+meas tran rst_in_pd min v(xadc.rst) from=122.1u to=142u
 let current_na = -1e9 * (i_vdd + i_vref)
 let ramp_peak_v = ramp_max
 let ramp_entry_v = ramp_at_entry

@@ -13,9 +13,9 @@ VPD   pd_src  0  0
 RPD   pd_src  pd_a  1k
 XBPD  pd_a  0  0  vdd  vdd  pd  sky130_fd_sc_hd__buf_2
 
-* reset released at 15 us, on a rising clock edge, once the V-to-I loop has
+* reset released at 6 us, on a rising clock edge, once the V-to-I loop has
 * settled from its operating point with the leg still open
-VRST  rst_src  0  PWL(0 {vdd} 15u {vdd} 15.0015u 0)
+VRST  rst_src  0  PWL(0 {vdd} 6u {vdd} 6.0015u 0)
 RRST  rst_src  rst_a  1k
 XBRST rst_a  0  0  vdd  vdd  rst  sky130_fd_sc_hd__buf_2
 
@@ -39,11 +39,12 @@ save v(ramp) v(vhigh) v(vlow) v(rst)
 * on to 1250 counts after the release, so a miss is still measured.
 stop when v(ramp) > 0.95
 
-* The truncation-error factor is raised from 7 to 15 to cut the time spent on
-* the leg's clock edges by a quarter; at tt this moved inl_mv from 0.116 to
-* 0.125 mV and left high_count unchanged. A factor of 30 was not accurate.
-option trtol=15
-tran 20n 140u 0 100n
+* Nearly all of the run's time goes into the leg's clock edges. A truncation
+* error factor of 15 and a charge tolerance of 0.1 fC cut it by a third; at tt
+* they moved inl_mv from 0.116 to 0.107 mV and high_count by 0.007. A factor
+* of 30, or a relative tolerance of 2e-3, was not accurate.
+option trtol=15 chgtol=1e-13
+tran 20n 131u 0 100n
 
 let trel = -1
 let tcross = -1
@@ -51,11 +52,11 @@ let t02 = -1
 let t08 = -1
 let start = -1
 meas tran trel when v(rst)=0.9 fall=1
-meas tran tcross when v(ramp)=v(vhigh) rise=1 from=15u
-meas tran t02 when v(ramp)=0.2 rise=1 from=15u
-meas tran t08 when v(ramp)=0.8 rise=1 from=15u
+meas tran tcross when v(ramp)=v(vhigh) rise=1 from=6u
+meas tran t02 when v(ramp)=0.2 rise=1 from=6u
+meas tran t08 when v(ramp)=0.8 rise=1 from=6u
 let dv = v(ramp) - v(vlow)
-meas tran start find dv at=14.95u
+meas tran start find dv at=5.95u
 if trel > 0
   if tcross > 0
     let high_count = (tcross - trel)/100n

@@ -8,7 +8,46 @@ Design notes
 1. Typical code budget
 ----------------------
 
-CODE_BUDGET
+The code of an input is the count from the ramp's release to the first clock edge at
+which the synchronised comparator output is high, less the controller's latency constant
+of 2. The table below lists each term of the 150 mV code at tt with its sign, as counts
+added to the nominal 56. The figures come from the schematic benches at tt of
+``signoff sim`` (``ramp_inl``, ``th_droop``, ``adc_convert``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Term
+     - Counts
+     - Source
+   * - Ramp start above VLOW (reset switch drop of I_R, 2.04 mV)
+     - -2.3
+     - ``ramp_inl.start_mv``
+   * - VLOW carrying I_R
+     - 0
+     - absorbed by the ladder's bottom segment
+   * - T&H pedestal (HOLD 0.26 mV below VIN)
+     - -0.3
+     - ``adc_convert.hold_error_mv``
+   * - Comparator delay and offset (1.1 mV at the trip)
+     - +1.3
+     - ``th_droop.trip_down_mv``
+   * - Quantisation after the latency constant
+     - -1 to 0
+     - the code is the whole count before the trip
+   * - Kickback charge drawn before the trip
+     - 0
+     - the HOLD-side device is never off, HOLD moves 7 uV
+   * - Span error (897.05 counts against 896)
+     - +0.2
+     - ``ramp_inl.high_count``, 0.19 per count of span
+   * - Total
+     - -2.1 to -1.1
+     - code 55 measured in ``adc_convert``
+
+The latency constant is left at the synchroniser's two clocks. Centring the remaining
+-1.6 counts would take a fractional constant, and the 8-count row is met with margin.
 
 2. Design failures
 ------------------
@@ -80,3 +119,66 @@ given for each.
 2.15 Noise bench missed the balance point under mismatch
    A +-2 mV sweep could not find offsets of up to 7 mV. A +-30 mV coarse sweep now comes
    before the fine one.
+
+2.16 The pure RC ramp missed 1023 counts at ss_cold
+   With the whole V-to-I current in R_VI, the span took 1096.2 counts at ss_cold, because
+   res_high_po and MIM both rise there and the kit moves them together
+   (``runs/ramp_high_count_attempt1.md``). A switched-capacitor leg of 126 fF, clocked at
+   10 MHz, now carries about 70 % of the current, so most of the slope follows C_S/C_R and
+   the clock. The span takes 937 counts at ss_cold (``runs/ramp_high_count_attempt2.md``).
+
+2.17 R_VI sized from the wrong resistor model
+   R_VI was first sized from the discrete resistor model, and the slope came out 11.6 %
+   high. The kit's continuous models, which the benches use, have a narrower effective
+   width and a 717 Ohm head an instance. R_VI was sized again from them.
+
+2.18 Miller capacitor slewed at wake-up
+   With OA pulled to VSS in power-down, the Miller capacitor woke 2.4 V away from its
+   working point and the wake-up took 12.9 us at ss_cold. A PD-gated header on the output
+   stage and n2 clamped low let it wake near its working voltage, for 5.1 us.
+
+2.19 Smoothing capacitance cut the phase margin
+   The 10 pF on S adds a pole near gm/C, about 700 kHz, and the phase margin fell to
+   58.6 degrees at tt. The Miller zero resistor was raised from 80 to 200 kOhm to place
+   the zero against that pole, for 82 to 95 degrees over the corners.
+
+2.20 Non-overlap gap too short at ff_hot
+   The gap between the leg's phases was 0.4 ns at ff_hot. Delay inverters of L = 2 um
+   give about 2 ns.
+
+2.21 Clock logic leaked in power-down
+   Minimum-length PMOS devices in the phase generator and the output-stage header leaked
+   about 30 nA at ff_hot. L = 0.35 um in the logic and L = 1 um in the header give 0.35 nA.
+
+2.22 Settling figure set by integration error
+   At the default relative tolerance a 0.1 % wobble in the ramp current, the size of the
+   band, lasted to 27 us. The wake-up bench runs at a relative tolerance of 1e-4.
+
+2.23 Reset switch kicked VLOW at release
+   At release the reset switch's channel charge, about 4 fC, moved RAMP and VLOW down
+   together by 1.13 mV, through the 3.6 pF of bottom plate and wiring on VLOW, and the
+   ladder took some 300 ns to restore it. The ramp's INL read 1.08 mV at tt. Two half-size
+   dummy switches on RAMP and VLOW, driven by a local inverse of RST, now take the charge
+   back; 0.3 ns of spike remains at the release, and the INL reads 0.12 mV.
+
+2.24 Ramp bench CPU time
+   The leg's clock edges held the ramp bench near 120 s a run, and the 123 runs of its
+   corner and mismatch rows took 27 minutes of the first whole sign-off run on 8 cores.
+   The bench now releases the ramp at 6 us instead of 15 us, stops 50 mV past VHIGH, and
+   runs at a truncation-error factor of 15 and a charge tolerance of 0.1 fC. At tt this
+   moved the INL from 0.116 to 0.107 mV and high_count by 0.007 counts; a factor of 30, or
+   a relative tolerance of 2e-3, was not accurate.
+
+2.25 Power-down current read below zero
+   The first whole sign-off run printed -0.51 to -0.22 nA for the power-down current. The
+   clock kept running in power-down, and the integration error of its charge into the
+   gates of the leg's gating logic, about 0.5 nA either way over 10 us, was larger than
+   the leakage being measured. The bench now stops the clock 8 us after power-down is
+   entered, before the 10 us window over which the current is averaged.
+
+2.26 Power-down current tail from the V-to-I node
+   With the window moved to 10 to 20 us after power-down, the current read 30 nA at tt and
+   56 nA at ff_hot, falling by half every 0.9 us. S, with its 10 pF of smoothing, was left
+   to discharge through R_VI alone, with a time constant near 13 us, and the op-amp's lvt
+   input on S passed current from the n1 pull-up through the tail to the n2 clamp until S
+   fell below its threshold. An NMOS clamp on S, gated by PD, now empties it at once.
