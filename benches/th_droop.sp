@@ -90,9 +90,12 @@ foreach step -0.8 0.8
   let hold_us = (t_trip - t_hold)*1e6
 
   if index = 0
-    let acquisition = (h_pre - 0.9)/count
+    * the row bounds the size of the error, which may fall either side of 0.9 V
+    let acquisition_signed = (h_pre - 0.9)/count
+    let acquisition = abs(acquisition_signed)
     let pedestal = (h_ref - h_pre)*1000
     echo "acquisition_counts = $&acquisition"
+    echo "acquisition_signed_counts = $&acquisition_signed"
     echo "pedestal_mv = $&pedestal"
     echo "droop_down_counts = $&droop"
     echo "after_down_counts = $&after"

@@ -39,7 +39,7 @@ added to the nominal 56. The figures come from the schematic benches at tt of
    * - Kickback charge drawn before the trip
      - 0
      - the HOLD-side device is never off, HOLD moves 7 uV
-   * - Span error (897.05 counts against 896)
+   * - Span error (897.04 counts against 896)
      - +0.2
      - ``ramp_inl.high_count``, 0.19 per count of span
    * - Total
@@ -182,3 +182,9 @@ given for each.
    to discharge through R_VI alone, with a time constant near 13 us, and the op-amp's lvt
    input on S passed current from the n1 pull-up through the tail to the n2 clamp until S
    fell below its threshold. An NMOS clamp on S, gated by PD, now empties it at once.
+
+2.27 Acquisition figure kept its sign
+   The acquisition error was printed with its sign, and its row bounds it from above
+   only, so an error of any size below 0.9 V would have passed. It read -0.19 counts at
+   ss_cold. The bench now prints the size of the error as ``acquisition_counts`` and the
+   signed value beside it.
