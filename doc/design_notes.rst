@@ -11,8 +11,8 @@ Design notes
 The code of an input is the count from the ramp's release to the first clock edge at
 which the synchronised comparator output is high, less the controller's latency constant
 of 2. The table below lists each term of the 150 mV code at tt with its sign, as counts
-added to the nominal 56. The figures come from the schematic benches at tt of
-``signoff sim`` (``ramp_inl``, ``th_droop``, ``adc_convert``).
+added to the nominal 56. The figures come from the tt runs of ``ramp_inl``, ``th_droop``
+and ``adc_convert`` on the schematic, in the whole sign-off run of the README's table.
 
 .. list-table::
    :header-rows: 1

@@ -196,6 +196,6 @@ XMQ7   vc    pdb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0
 * S is discharged too: left to R_VI alone it falls with the 10 pF smoothing
 * capacitance over some 15 us, and the op-amp input on S carries current from
 * the n1 pull-up through the tail to the n2 clamp until it does.
-XMQ8   S     PD    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; long L, leaks pA onto S while running
+XMQ8   S     PD    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; long L for low off leakage; high_count at ff_hot unchanged with it
 
 .ends ramp_gen

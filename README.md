@@ -41,9 +41,9 @@ most of the slope follows a ratio of MIM capacitors and the clock rather than R 
 ## 2 Results
 
 The table below is the `spec/table.md` of the whole sign-off run, `signoff run
-signoff/adc.toml`, as `.ci/run` makes it on a clean clone (2026-12-25; 21 to 23
-minutes on 8 cores in two such runs). Every figure comes from the schematic: the blocks are simulated from their SPICE
-netlists, and no layout is drawn or extracted yet. The run ends in SIGNOFF OPEN, not SIGNOFF
+signoff/adc.toml`, as `.ci/run` makes it on a clean clone (2026-12-25; 21 to 23 minutes
+on 8 cores in two such runs). Every figure comes from the schematic: the blocks are
+simulated from their SPICE netlists, and no layout is drawn or extracted yet. The run ends in SIGNOFF OPEN, not SIGNOFF
 PASS: the rows of the real-number model and of the controller's logic flow are not built
 yet, and they and every other open item stand in `signoff/pending`. Where a corner is named,
 the figure is the worst over tt, ss_cold and ff_hot; the mismatch rows take 40 samples at
