@@ -13,9 +13,13 @@ VPD   pd_src  0  0
 RPD   pd_src  pd_a  1k
 XBPD  pd_a  0  0  vdd  vdd  pd  sky130_fd_sc_hd__buf_2
 
-* reset released at 6 us, on a rising clock edge, once the V-to-I loop has
-* settled from its operating point with the leg still open
-VRST  rst_src  0  PWL(0 {vdd} 6u {vdd} 6.0015u 0)
+* The reset is released at 6 us, on a rising clock edge, once the V-to-I loop
+* has settled from its operating point with the leg still open. It is taken
+* again at the clock on which the controller ends an overrange conversion
+* (1026 clocks after the release) and held for the controller's shortest
+* window of 17 clocks before the second release at 110.3 us.
+VRST  rst_src  0  PWL(0 {vdd} 6u {vdd} 6.0015u 0 108.6u 0 108.6015u {vdd}
++                     110.3u {vdd} 110.3015u 0)
 RRST  rst_src  rst_a  1k
 XBRST rst_a  0  0  vdd  vdd  rst  sky130_fd_sc_hd__buf_2
 
@@ -35,28 +39,26 @@ VIN   vin 0 0.5
 .control
 save v(ramp) v(vhigh) v(vlow) v(rst)
 
-* The run stops once the ramp is 50 mV past VHIGH. Without a crossing it goes
-* on to 1250 counts after the release, so a miss is still measured.
-stop when v(ramp) > 0.95
-
 * Nearly all of the run's time goes into the leg's clock edges. A truncation
 * error factor of 15 and a charge tolerance of 0.1 fC cut it by a third; at tt
 * they moved inl_mv from 0.116 to 0.107 mV and high_count by 0.007. A factor
 * of 30, or a relative tolerance of 2e-3, was not accurate.
 option trtol=15 chgtol=1e-13
-tran 20n 131u 0 100n
+tran 20n 110.35u 0 100n
 
 let trel = -1
 let tcross = -1
 let t02 = -1
 let t08 = -1
 let start = -1
+let restart = -1
 meas tran trel when v(rst)=0.9 fall=1
 meas tran tcross when v(ramp)=v(vhigh) rise=1 from=6u
 meas tran t02 when v(ramp)=0.2 rise=1 from=6u
 meas tran t08 when v(ramp)=0.8 rise=1 from=6u
 let dv = v(ramp) - v(vlow)
 meas tran start find dv at=5.95u
+meas tran restart find dv at=110.25u
 if trel > 0
   if tcross > 0
     let high_count = (tcross - trel)/100n
@@ -65,9 +67,17 @@ if trel > 0
   let start_mv = start*1000
   echo "start_mv = $&start_mv"
 end
+
+* restart error: second start against the first, in counts of this slope
 if t08 > 0
   let slope_mv_per_us = 600/((t08 - t02)*1e6)
   echo "slope_mv_per_us = $&slope_mv_per_us"
+  if restart > 0
+    let restart_mv = (restart - start)*1000
+    let restart_counts = abs(restart_mv)/(0.1*slope_mv_per_us)
+    echo "restart_mv = $&restart_mv"
+    echo "restart_counts = $&restart_counts"
+  end
 end
 wrdata ramp.txt v(ramp) v(rst)
 .endc

@@ -188,3 +188,20 @@ given for each.
    only, so an error of any size below 0.9 V would have passed. It read -0.19 counts at
    ss_cold. The bench now prints the size of the error as ``acquisition_counts`` and the
    signed value beside it.
+
+2.28 Ramp restarted high after an overrange conversion
+   The controller releases the next ramp 17 clocks after it ends a conversion. After an
+   overrange ramp the reset switch of w = 0.42 um left the next start 6.0 mV (7.1 counts)
+   above the first at ss_cold, because it spends the first part of the window in
+   saturation and then settles with a time constant of 0.29 us. Four times the width
+   leaves under 0.001 count at every corner and lowers the reset level from 2.46 mV to
+   0.51 mV at ss_cold (``runs/ramp_restart.md``). The ramp bench now runs through an
+   overrange ramp and the shortest reset window, and the project row ``ramp_restart``
+   holds the second start to a quarter count.
+
+2.29 Error message after every ramp run
+   Every ramp run printed "Too many iterations without convergence" after ``stop when``
+   ended it. The operating point needs dynamic gmin stepping, and the text left by its
+   first failed Newton attempt was printed again when the stop interrupted the transient.
+   The bench now runs to a fixed end, through the restart case, and ends without an
+   error message.

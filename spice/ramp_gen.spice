@@ -33,7 +33,6 @@ XMO3   OA    n2    vo    VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 XMH    vo    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; output stage header, long L for leakage
 XRZ    cz    n2    VSS  sky130_fd_pr__res_high_po_0p35 l=200          ; Miller zero against the S pole
 XCC    cz    OA    sky130_fd_pr__cap_mim_m3_1 w=31 l=31              ; 1.94 pF Miller
-CCCB   OA    VSS   0.3p                                              ; estimated bottom-plate load
 
 * ------------------------------------------------------------------------
 * follower and V-to-I resistor
@@ -79,7 +78,6 @@ XMCS5  VSS   S     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.
 XMCS6  VSS   S     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCS7  VSS   S     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCS8  VSS   S     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-CWS    S     VSS   10f                                               ; estimated wire load
 
 * ------------------------------------------------------------------------
 * switched-capacitor leg, 10 MHz, and its non-overlapping phases
@@ -141,7 +139,6 @@ XMK7   y     vc    xd    VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=5 ad=1.16 as=1.1
 XMK8   y     vc    xd    VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD9   xo    y     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; output unit
 XMK9   RAMP  vc    xo    VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CWY    y     VSS   20f                                               ; estimated wire load
 
 * ------------------------------------------------------------------------
 * ramp capacitor and reset switch
@@ -171,15 +168,16 @@ XCR22  RAMP  VLOW  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCR23  RAMP  VLOW  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCR24  RAMP  VLOW  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCR25  RAMP  VLOW  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-CCRB   VLOW  VSS   3.6p                                              ; estimated bottom-plate load, 18 %
-CWR    RAMP  VSS   20f                                               ; estimated wire load
-XMR    RAMP  RST   VLOW  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; long L for leakage
+* The switch must empty C_R after an overrange ramp within the controller's
+* shortest reset window of 17 clocks. At w = 0.42 um the next start was
+* 6.0 mV high at ss_cold, so the width is four times that.
+XMR    RAMP  RST   VLOW  VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94   ; long L for leakage
 * The switch's channel charge kicks RAMP and VLOW together at release, and the
 * ladder takes some 300 ns to recover. Half-size dummies on RSTB take it back.
 XMRI1  rstb  RST   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; local RSTB, small skew
 XMRI2  rstb  RST   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRD1  RAMP  rstb  RAMP  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; half the gate area of XMR
-XMRD2  VLOW  rstb  VLOW  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; half the gate area of XMR
+XMRD1  RAMP  rstb  RAMP  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; half the gate area of XMR
+XMRD2  VLOW  rstb  VLOW  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; half the gate area of XMR
 
 * ------------------------------------------------------------------------
 * power-down clamps
