@@ -55,7 +55,10 @@ Cout  outb 0 5f
 save v(hold) v(out) v(trk) v(inp)
 let half = supply/2
 let count = 0.8/896
+* Vectors made inside the loop belong to that pass's plot and vanish with the
+* next transient, so the worst pass is kept in vectors made here.
 let worst = 0
+let worst_after = 0
 let index = 0
 foreach step -0.8 0.8
   alterparam vstep = $step
@@ -100,16 +103,18 @@ foreach step -0.8 0.8
     echo "droop_down_counts = $&droop"
     echo "after_down_counts = $&after"
     echo "trip_down_mv = $&trip_mv"
+    let worst = droop
+    let worst_after = after
   else
     echo "droop_up_counts = $&droop"
     echo "after_up_counts = $&after"
     echo "trip_up_mv = $&trip_mv"
+    if abs(droop) > abs(worst)
+      let worst = droop
+      let worst_after = after
+    end
   end
   echo "hold_us = $&hold_us"
-  if abs(droop) > abs(worst)
-    let worst = droop
-    let worst_after = after
-  end
   let index = index + 1
 end
 let droop_counts = abs(worst)

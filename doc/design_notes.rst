@@ -205,3 +205,18 @@ given for each.
    first failed Newton attempt was printed again when the stop interrupted the transient.
    The bench now runs to a fixed end, through the restart case, and ends without an
    error message.
+
+2.30 Hold leaked with the input at the supply
+   At ff, 1.7 V and 70 C the droop bench's up pass drives VIN to 1.7 V, equal to VDD, and
+   the single lvt PMOS half of the gate sat at zero gate-source voltage with 0.8 V across
+   it. About 3 nA flowed into HOLD, which rose 37 counts, and the comparator never tripped.
+   At ss, 1.7 V and 70 C the same path gave 0.62 counts (``runs/crossings.md``). The PMOS
+   half is now two devices in series with their middle node clamped to VSS in hold, and
+   the droop is 0.010 and 0.006 counts there. The project row
+   ``th_droop_low_supply_hot`` keeps both cases.
+
+2.31 Droop bench lost its worse pass
+   Vectors made inside the bench's loop belong to the plot of that pass's transient and
+   are gone after the next one. The bench stopped with an error whenever the second pass
+   did not beat the first, which the T-switch made happen at ss_cold. The worse pass is
+   now kept in vectors made before the loop.
