@@ -10,7 +10,9 @@ Design review
 
 The plan was reviewed before design work from the specification and the plan alone, by
 reviewers who worked concrete cases at the worst corner without simulation. A second
-reading of the plan followed and added case SR-1. The table below lists each fault with its
+reading of the plan followed and added case SR-1. A review of the first cut, with its
+whole sign-off run, added cases CR-1 to CR-5, and the runs at the process and supply
+crossings (``runs/crossings.md``) added case XR-1. The table below lists each fault with its
 failing case, its severity, the fix or the reason there is none, and the bench or run that
 covers it.
 
@@ -86,3 +88,48 @@ covers it.
      - The switched-capacitor leg, its clock pin ``CLK`` and its smoothing are in the first
        ``ramp_gen``, and the compensation and wake-up were designed with them.
      - ``vi_loop``, ``wakeup`` and ``ramp_inl`` at every corner
+   * - CR-1
+     - A clean-clone CI run took 28 min 18 s and 188 CPU-minutes, most of it in the 123
+       ramp runs, ``pd_current`` and ``adc_convert``. Extraction and the drawn block's
+       checks, then the model and the flow, would push it past 30 minutes on 8 cores and
+       past 120 minutes on 2.
+     - medium
+     - Relaxed truncation and charge tolerances in ``adc_convert`` and ``pd_current``,
+       each figure checked before and after. CI prints its wall and CPU time.
+     - ``runs/ci_time.md``; the closing lines of ``.ci/run``
+   * - CR-2
+     - ``vi_loop`` probes the inner nets S and y and hangs its leg resistor on S. An
+       extracted netlist need not keep those names, and a layout fault reaches only nets
+       labelled in the top cell.
+     - medium
+     - S, y and vc are labelled on metal in the layout's top cell.
+     - ``vi_loop`` on the extracted block (row ``vi_stability_drawn``)
+   * - CR-3
+     - ``pd_current`` computed two values that it never used.
+     - low
+     - Removed.
+     - ``pd_current``
+   * - CR-4
+     - After an overrange ramp the reset switch had 1.7 us, about six of its time constants
+       at ss_cold, before the next release. The next start was 5.4 mV high there, so a
+       conversion after a full-scale one read about 6 counts low. No bench reset after a
+       long ramp for the controller's shortest window.
+     - high
+     - The reset switch is four times wider. The ramp bench now runs an overrange ramp, the
+       17-clock reset window and a second release.
+     - project row ``ramp_restart`` at every corner; ``runs/ramp_restart.md``
+   * - CR-5
+     - The ramp bench printed "Too many iterations without convergence" after every run,
+       so a real convergence failure there would have looked like the expected message.
+     - medium
+     - The bench runs to a fixed end instead of stopping at the crossing, and ends without
+       an error message.
+     - every ``ramp_inl`` run, since any ngspice error voids a run
+   * - XR-1
+     - At ff, 1.7 V, 70 C an input driven to VDD leaves the hold gate's lvt PMOS half at
+       zero gate-source voltage, and 3 nA into HOLD stops the comparator from tripping.
+       At ss, 1.7 V, 70 C the droop is 0.62 counts.
+     - high
+     - The PMOS half is a T-switch, two devices in series with the middle node clamped to
+       VSS in hold.
+     - project row ``th_droop_low_supply_hot``

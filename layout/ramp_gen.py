@@ -1,0 +1,538 @@
+# ============================================================================
+# ramp_gen.py   layout of the ramp generator, drawn with klayout.db
+# ============================================================================
+import os
+
+import klayout.db as db
+
+OUT = "build/gds/ramp_gen.gds"
+
+LAYERS = {
+    "nwell": (64, 20),  "diff": (65, 20),  "tap": (65, 44),   "poly": (66, 20),
+    "licon": (66, 44),  "li": (67, 20),    "mcon": (67, 44),  "met1": (68, 20),
+    "via1": (68, 44),   "met2": (69, 20),  "via2": (69, 44),  "met3": (70, 20),
+    "via3": (70, 44),   "met4": (71, 20),  "nsdm": (93, 44),  "psdm": (94, 20),
+    "npc": (95, 20),    "lvtn": (125, 44), "rpm": (86, 20),   "polyres": (66, 13),
+    "capm": (89, 44),   "text3": (70, 5),  "outline": (235, 4),
+}
+
+# ----------------------------------------------------------------------------
+# Rules and pitches (um)
+# ----------------------------------------------------------------------------
+GRID        = 0.005
+SD_END      = 0.29     # outer source/drain, contact centred
+POLY_OUT    = 0.13     # gate past diffusion
+GATE_CUT    = 0.35     # diffusion top to gate contact
+RING_GAP    = 0.6      # device to tap ring
+TAP_WIDTH   = 0.41
+STUB        = 0.26     # met1 stub width
+TRACK       = 0.3      # met2 track width
+TRACK_PITCH = 0.8
+SPINE_PITCH = 1.0
+ITEM_GAP    = 1.0
+MIM_GAP     = 2.0      # capm to capm in the C_R array
+MIM_EDGE    = 1.5      # bottom plate past the outer capm
+RES_PITCH   = 1.0
+RES_HEAD    = 2.16
+
+# Spine order, left to right; RAMP and VLOW have their own lines on the far side
+SPINE = ["VDD", "VSS", "xo", "y", "vc", "xd", "S", "top", "OA",
+         "FG", "n1", "n2", "tail", "IB", "VSPAN", "PD", "pdb", "rstb", "RST",
+         "p1x", "p2x", "p1d", "p2d", "p1", "p2", "clka", "clkb", "CLK"]
+PORTS = ["VDD", "VSS", "PD", "IB", "VSPAN", "VLOW", "RST", "CLK", "RAMP", "OA", "FG"]
+PROBES = ["S", "y", "vc"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ramp_gen")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x0, y0, x1, y1):
+    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    top.shapes(index[layer]).insert(box)
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def count(span, size, space):
+    return int((span + space) / (size + space) + 1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Via stack, met1 up to met4
+# ----------------------------------------------------------------------------
+VIAS = {1: ("via1", 0.15), 2: ("via2", 0.2), 3: ("via3", 0.2)}
+PADS = {1: ("met1", 0.32), 2: ("met2", 0.45), 3: ("met3", 0.6), 4: ("met4", 0.6)}
+
+
+def stack(x, y, low, high):
+    for level in range(low, high):
+        square(VIAS[level][0], x, y, VIAS[level][1])
+    for level in range(low, high + 1):
+        square(PADS[level][0], x, y, PADS[level][1])
+
+
+# ----------------------------------------------------------------------------
+# MOS strip: fingers on one diffusion, gate contacts above it (below if flipped)
+# ----------------------------------------------------------------------------
+class Mos:
+    def __init__(self, kind, w, l, nets, gates, flip=False):
+        self.kind, self.w, self.l, self.nets, self.gates, self.flip = kind, w, l, nets, gates, flip
+        inner = SD_END if l >= 0.33 else 0.54 - l
+        self.sd = [SD_END if i in (0, len(nets) - 1) else inner for i in range(len(nets))]
+        self.width = sum(self.sd) + l * len(gates)
+        self.height = w + GATE_CUT + 0.27
+        self.up, self.down = (list(nets), list(gates)) if flip else (list(gates), list(nets))
+
+    def y(self, d):
+        """Height d above the diffusion's lower edge, mirrored when flipped."""
+        return self.base + (self.w + GATE_CUT + 0.14 - d if self.flip else d)
+
+    def box(self, layer, x0, d0, x1, d1):
+        rect(layer, x0, self.y(d0), x1, self.y(d1))
+
+    def cut(self, layer, x, d):
+        self.box(layer, x - 0.085, d - 0.085, x + 0.085, d + 0.085)
+
+    def pin(self, net, x, d, rising):
+        return (net, x, self.y(d), "up" if rising != self.flip else "down")
+
+    def draw(self, x0, y0, internal):
+        w, l, pad = self.w, self.l, self.w + GATE_CUT
+        self.base = y0
+        pins, x = [], x0
+        for i, net in enumerate(self.nets):
+            if net not in internal:
+                pins.append(self.contact(x + self.sd[i] / 2, net))
+            x += self.sd[i]
+            if i < len(self.gates):
+                gate = x + l / 2
+                self.box("poly", x, -POLY_OUT, x + l, pad + 0.22)
+                self.box("poly", gate - max(l, 0.33) / 2, pad - 0.05, gate + max(l, 0.33) / 2, pad + 0.22)
+                self.cut("licon", gate, pad + 0.085)
+                self.cut("mcon", gate, pad + 0.085)
+                self.box("li", gate - 0.165, pad - 0.02, gate + 0.165, pad + 0.19)
+                pins.append(self.pin(self.gates[i], gate, pad - 0.06, True))
+                x += l
+        first, last = x0 + SD_END + l / 2, x - SD_END - l / 2
+        self.box("npc", first - 0.185, pad - 0.1, last + 0.185, pad + 0.27)
+        self.box("diff", x0, 0, x, w)
+        self.box("psdm" if self.kind[0] == "p" else "nsdm", x0 - 0.125, -0.125, x + 0.125, w + 0.125)
+        if self.kind.endswith("lvt"):
+            self.box("lvtn", x0 - 0.25, -0.25, x + 0.25, w + 0.25)
+        return pins
+
+    def contact(self, x, net):
+        cuts = count(self.w - 0.12, 0.17, 0.17)
+        span = cuts * 0.34 - 0.17
+        start = (self.w - span) / 2
+        for k in range(cuts):
+            self.cut("licon", x, start + 0.085 + k * 0.34)
+        self.box("li", x - 0.085, start - 0.1, x + 0.085, start + span + 0.1)
+        vias = count(span, 0.17, 0.19)
+        via_span = vias * 0.36 - 0.19
+        via_start = start + (span - via_span) / 2
+        for k in range(vias):
+            self.cut("mcon", x, via_start + 0.085 + k * 0.36)
+        self.box("met1", x - STUB / 2, via_start - 0.06, x + STUB / 2, via_start + via_span + 0.06)
+        return self.pin(net, x, via_start + via_span + 0.06, False)
+
+
+# ----------------------------------------------------------------------------
+# Tap ring around a device group; the left side carries met1 down to a track
+# ----------------------------------------------------------------------------
+def tap_ring(x0, y0, x1, y1, tap):
+    net = "VDD" if tap == "ntap" else "VSS"
+    implant = "nsdm" if tap == "ntap" else "psdm"
+    t = TAP_WIDTH
+    sides = [(x0 - t, y0 - t, x1 + t, y0), (x0 - t, y1, x1 + t, y1 + t),
+             (x0 - t, y0, x0, y1), (x1, y0, x1 + t, y1)]
+    for sx0, sy0, sx1, sy1 in sides:
+        rect("tap", sx0, sy0, sx1, sy1)
+        rect(implant, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+        horizontal = sx1 - sx0 > sy1 - sy0
+        length = (sx1 - sx0) if horizontal else (sy1 - sy0)
+        cuts = count(length - 0.24, 0.17, 0.33)
+        offset = (length - (cuts * 0.5 - 0.33)) / 2 + 0.085
+        for k in range(cuts):
+            if horizontal:
+                square("licon", sx0 + offset + k * 0.5, (sy0 + sy1) / 2, 0.17)
+            else:
+                square("licon", (sx0 + sx1) / 2, sy0 + offset + k * 0.5, 0.17)
+        if horizontal:
+            rect("li", sx0, (sy0 + sy1) / 2 - 0.125, sx1, (sy0 + sy1) / 2 + 0.125)
+        else:
+            rect("li", (sx0 + sx1) / 2 - 0.125, sy0 - t, (sx0 + sx1) / 2 + 0.125, sy1 + t)
+    if tap == "ntap":
+        rect("nwell", x0 - t - 0.18, y0 - t - 0.18, x1 + t + 0.18, y1 + t + 0.18)
+    side = x0 - t / 2
+    vias = count(y1 - y0, 0.17, 0.19)
+    for k in range(vias):
+        square("mcon", side, y0 + 0.085 + k * 0.36, 0.17)
+    rect("met1", side - STUB / 2, y0 - 0.06, side + STUB / 2, y0 + vias * 0.36 - 0.13)
+    return (net, side, y0 - 0.06, "down")
+
+
+# ----------------------------------------------------------------------------
+# MIM capacitor: capm, via3 field and met4 top plate (met3 drawn by caller)
+# ----------------------------------------------------------------------------
+def mim_unit(x, y, w, l):
+    rect("capm", x, y, x + w, y + l)
+    rect("met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+    across, up = count(w - 0.52, 0.2, 0.6), count(l - 0.52, 0.2, 0.6)
+    dx = (w - (across * 0.8 - 0.6)) / 2 + 0.1
+    dy = (l - (up * 0.8 - 0.6)) / 2 + 0.1
+    for i in range(across):
+        for j in range(up):
+            square("via3", x + dx + i * 0.8, y + dy + j * 0.8, 0.2)
+
+
+class Cap:
+    """One MIM capacitor with its own plate; both pins leave downward."""
+
+    def __init__(self, w, l, top_net, bottom_net):
+        self.w, self.l, self.top_net, self.bottom_net = w, l, top_net, bottom_net
+        self.width = w + 2.0
+        self.height = l + 5.5
+        self.up, self.down = [], [top_net, bottom_net]
+
+    def draw(self, x, y, internal):
+        cx, cy = x + 1.0, y + 4.5
+        mim_unit(cx, cy, self.w, self.l)
+        rect("met3", cx - 1.0, cy - 1.0, cx + self.w + 1.0, cy + self.l + 1.0)
+        top_x, bottom_x = snap(cx + self.w * 0.25), snap(cx + self.w * 0.75)
+        rect("met4", top_x - 0.5, y + 0.2, top_x + 0.5, cy + 1.0)
+        stack(top_x, y + 0.5, 1, 4)
+        rect("met3", bottom_x - 0.5, y + 0.2, bottom_x + 0.5, cy)
+        stack(bottom_x, y + 0.5, 1, 3)
+        return [(self.top_net, top_x, y + 0.5, "down"), (self.bottom_net, bottom_x, y + 0.5, "down")]
+
+
+class CapArray:
+    """C_R: 5 x 5 units on RAMP inside a ring of dummies on VLOW, one bottom plate."""
+
+    def __init__(self, size=20.0, units=7):
+        self.size, self.units = size, units
+        self.pitch = size + MIM_GAP
+        self.width = units * self.pitch - MIM_GAP + 2 * MIM_EDGE
+        self.height = self.width + 3.0
+        self.up, self.down = [], ["RAMP", "VLOW", "VSS"]
+
+    def draw(self, x, y, internal):
+        n, size, pitch = self.units, self.size, self.pitch
+        x0, y0 = x + MIM_EDGE, y + 3.0 + MIM_EDGE
+        rect("met3", x, y + 3.0, x + self.width, y + 3.0 + self.width)
+
+        # The bottom plate alone has 0.4 pF to the substrate, so VLOW would follow
+        # the reset switch's charge and every fF of clock coupling. A met2 plane on
+        # VSS under it adds some 2 pF and screens it from the routing below.
+        rect("met2", x + 0.5, y + 3.5, x + self.width - 0.5, y + 2.5 + self.width)
+        shield_x = snap(x + 20.0)
+        square("via1", shield_x, y + 3.9, 0.15)
+        square("met1", shield_x, y + 3.9, 0.32)
+
+        for r in range(n):
+            for c in range(n):
+                mim_unit(x0 + c * pitch, y0 + r * pitch, size, size)
+
+        # dummies: top plate tied to the bottom plate just outside capm
+        for r in range(n):
+            for c in range(n):
+                if 0 < r < n - 1 and 0 < c < n - 1:
+                    continue
+                ux, uy = x0 + c * pitch, y0 + r * pitch
+                if r in (0, n - 1):
+                    tx = ux + size / 2
+                    ty = uy - 0.75 if r == 0 else uy + size + 0.75
+                    rect("met4", tx - 0.5, ty - 0.45 if r == 0 else uy + size - 1,
+                         tx + 0.5, uy + 1 if r == 0 else ty + 0.45)
+                else:
+                    tx = ux - 0.75 if c == 0 else ux + size + 0.75
+                    ty = uy + size / 2
+                    rect("met4", tx - 0.45 if c == 0 else ux + size - 1, ty - 0.5,
+                         ux + 1 if c == 0 else tx + 0.45, ty + 0.5)
+                for dx in (-0.2, 0.2):
+                    for dy in (-0.2, 0.2):
+                        square("via3", tx + dx, ty + dy, 0.2)
+
+        # active top plates joined on met4 in both directions
+        for r in range(1, n - 1):
+            for c in range(1, n - 1):
+                ux, uy = x0 + c * pitch, y0 + r * pitch
+                if c < n - 2:
+                    rect("met4", ux + size - 1, uy + size / 2 - 1, ux + pitch + 1, uy + size / 2 + 1)
+                if r < n - 2:
+                    rect("met4", ux + size / 2 - 1, uy + size - 1, ux + size / 2 + 1, uy + pitch + 1)
+
+        # RAMP leaves on met4 between two bottom dummies, VLOW on a met3 tab
+        ramp_x = snap(x0 + 3 * pitch - MIM_GAP / 2)
+        rect("met4", ramp_x - 0.5, y + 0.2, ramp_x + 0.5, y0 + pitch + size / 2 + 1)
+        stack(ramp_x, y + 0.5, 1, 4)
+        vlow_x = snap(x0 + 5 * pitch - MIM_GAP / 2)
+        rect("met3", vlow_x - 0.5, y + 0.2, vlow_x + 0.5, y + 3.5)
+        stack(vlow_x, y + 0.5, 1, 3)
+        return [("RAMP", ramp_x, y + 0.5, "down"), ("VLOW", vlow_x, y + 0.5, "down"),
+                ("VSS", shield_x, y + 3.9, "down")]
+
+
+# ----------------------------------------------------------------------------
+# High-resistance poly strips with their tap ring
+# ----------------------------------------------------------------------------
+def res_strip(x, y, length):
+    """One 0.35 um strip; returns the centres of its two heads."""
+    rect("poly", x - 0.175, y, x + 0.175, y + length + 2 * RES_HEAD - 0.16)
+    rect("polyres", x - 0.175, y + RES_HEAD - 0.08, x + 0.175, y + RES_HEAD - 0.08 + length)
+    heads = []
+    for base in (y, y + length + RES_HEAD - 0.16):
+        rect("licon", x - 0.095, base + 0.08, x + 0.095, base + RES_HEAD - 0.08)
+        rect("li", x - 0.095, base, x + 0.095, base + RES_HEAD)
+        for k in range(6):
+            square("mcon", x, base + 0.175 + k * 0.36, 0.17)
+        rect("met1", x - 0.145, base + 0.03, x + 0.145, base + RES_HEAD - 0.03)
+        heads.append(base + RES_HEAD / 2)
+    return heads
+
+
+class ResArray:
+    """R_VI (30 segments) and R_Z (4 segments) between dummy strips."""
+
+    def __init__(self):
+        self.strips = [("dummy", 60.67)] + [("rv", 60.67)] * 30 + [("dummy", 60.67)]
+        self.strips += [("rz", 50.0)] * 4 + [("dummy", 50.0)]
+        self.width = len(self.strips) * RES_PITCH + 2 * TAP_WIDTH + 2.0
+        self.height = 60.67 + 2 * RES_HEAD + 2 * TAP_WIDTH + 2.0
+        self.up, self.down = [], ["S", "n2", "cz", "VSS", "VSS"]
+
+    def draw(self, x, y, internal):
+        inner_x, inner_y = x + TAP_WIDTH, y + TAP_WIDTH
+        sx0, sy = inner_x + 1.0 + RES_PITCH / 2, inner_y + 1.0
+        xs = [snap(sx0 + i * RES_PITCH) for i in range(len(self.strips))]
+        heads = [res_strip(sx, sy, length) for sx, (kind, length) in zip(xs, self.strips)]
+        top_y = sy + 60.67 + 2 * RES_HEAD - 0.16
+        for layer, grow in (("npc", 0.095), ("psdm", 0.11), ("rpm", 0.2)):
+            rect(layer, xs[0] - 0.175 - grow, sy - grow, xs[-1] + 0.175 + grow, top_y + grow)
+        pins = [tap_ring(inner_x, inner_y, x + self.width - TAP_WIDTH, y + self.height - TAP_WIDTH, "ptap")]
+
+        def bar(i, end):
+            y_head = heads[i][end]
+            rect("met1", xs[i], y_head - 0.25, xs[i + 1], y_head + 0.25)
+
+        for i, (kind, length) in enumerate(self.strips):
+            if kind == "dummy":
+                rect("li", xs[i] - 0.095, inner_y - 0.2, xs[i] + 0.095, heads[i][0])
+                rect("li", xs[i] - 0.095, heads[i][1], xs[i] + 0.095, y + self.height - TAP_WIDTH + 0.2)
+        for i in range(1, 30):
+            bar(i, i % 2)
+        rect("li", xs[30], heads[30][0] - 0.3, xs[31], heads[30][0] + 0.3)
+        first_rz = 32
+        bar(first_rz, 1)
+        bar(first_rz + 1, 0)
+        bar(first_rz + 2, 1)
+        pins.append(("S", xs[1], sy + 0.03, "down"))
+        pins.append(("n2", xs[first_rz], sy + 0.03, "down"))
+        pins.append(("cz", xs[first_rz + 3], sy + 0.03, "down"))
+        return pins
+
+
+# ----------------------------------------------------------------------------
+# Placement, bottom row first
+# ----------------------------------------------------------------------------
+class Spacer:
+    def __init__(self, width):
+        self.width, self.height, self.up, self.down = width, 0.0, [], []
+
+    def draw(self, x, y, internal):
+        return []
+
+
+def unit_row(kind, w, l, units):
+    dummy = Mos(kind, w, l, ["VDD", "VDD"], ["VDD"])
+    return [dummy] + [Mos(kind, w, l, nets, [gate]) for nets, gate in units] + [dummy]
+
+
+MIRROR = ((["VDD", "xd"], "y"), (["VDD", "xo"], "y"))
+CASCODE = ((["xd", "y"], "vc"), (["xo", "RAMP"], "vc"))
+mirror_pitch = 10.0 + 2 * SD_END + ITEM_GAP
+RESET_SHIFT = 24.0
+
+# Each row: tap type of its devices, unit pitch, devices, and blocks placed to its right.
+# The RSTB inverter sits at the reset switch, its NMOS flipped and its PMOS in the row
+# above, so that RSTB is one short track and the dummies take back XMR's charge in time.
+ROWS = [
+    ("n", None, [
+        Mos("n", 0.84, 0.15, ["clkb", "gn1", "VSS"], ["CLK", "pdb"]),
+        Mos("n", 0.42, 0.15, ["clka", "VSS", "p1", "VSS", "p2", "VSS"],
+            ["clkb", "clkb", "p2d", "clka", "p1d"]),
+        Mos("n", 0.42, 2, ["p1x", "VSS", "p1d"], ["p1", "p1x"]),
+        Mos("n", 0.42, 2, ["p2x", "VSS", "p2d"], ["p2", "p2x"]),
+        Mos("n", 0.42, 0.5, ["pdb", "VSS", "FG"], ["PD", "PD"]),
+        Mos("n", 0.42, 0.5, ["n2", "VSS"], ["PD"]),
+        Mos("n", 0.42, 0.5, ["IB", "VSS", "OA"], ["PD", "PD"]),
+        Mos("n", 0.42, 1, ["S", "VSS"], ["PD"]),
+        Mos("n", 1, 4, ["vc", "VSS", "IB", "VSS", "tail", "VSS", "OA", "VSS", "OA"], ["IB"] * 8),
+        Mos("n", 0.42, 0.5, ["rstb", "VSS"], ["RST"], flip=True),
+        Mos("n", 0.84, 1, ["VLOW", "VLOW"], ["rstb"]),
+        Mos("n", 1.68, 1, ["VLOW", "RAMP"], ["RST"]),
+        Mos("n", 0.84, 1, ["RAMP", "RAMP"], ["rstb"]),
+    ], [ResArray(), Cap(31, 31, "cz", "OA")]),
+    ("p", None, [
+        Mos("p", 0.42, 2, ["p1x", "VDD", "p1d"], ["p1", "p1x"]),
+        Mos("p", 0.42, 2, ["p2x", "VDD", "p2d"], ["p2", "p2x"]),
+        Mos("p", 1.68, 0.35, ["p1", "gp1", "VDD", "gp2", "p2"], ["p2d", "clkb", "clka", "p1d"]),
+        Mos("p", 0.84, 0.35, ["VDD", "clkb", "VDD", "clka"], ["CLK", "pdb", "clkb"]),
+        Mos("p", 0.42, 0.5, ["pdb", "VDD"], ["PD"]),
+        Mos("p", 0.42, 0.5, ["vc", "VDD"], ["pdb"]),
+        Mos("p", 0.42, 0.5, ["n1", "VDD", "y"], ["pdb", "pdb"]),
+        Mos("p", 2, 1, ["n1", "VDD", "n2", "VDD", "n1"], ["n1"] * 4),
+        Mos("p", 4, 1, ["OA", "vo", "OA", "vo", "VDD"], ["n2", "n2", "n2", "PD"]),
+        Spacer(RESET_SHIFT),
+        Mos("p", 0.42, 0.5, ["VDD", "rstb"], ["RST"]),
+    ], []),
+    ("n", None, [
+        Mos("nlvt", 2, 2, ["n1", "tail", "n2", "tail", "n1"], ["S", "VSPAN", "VSPAN", "S"]),
+        Mos("nlvt", 5, 1, ["S", "y", "S", "y", "S"], ["FG"] * 4),
+        Mos("nlvt", 10, 15, ["VSS"] * 5, ["S"] * 4),
+    ], []),
+    ("n", None, [Mos("nlvt", 10, 15, ["VSS"] * 5, ["S"] * 4)], []),
+    # mirror in common centroid: units 1-3 / 4, out, 5 / 6-8, dummies at both ends
+    ("p", mirror_pitch, unit_row("plvt", 8, 10, [MIRROR[0]] * 3), []),
+    ("p", mirror_pitch, unit_row("plvt", 4, 5, [CASCODE[0]] * 3), []),
+    ("p", mirror_pitch, unit_row("plvt", 8, 10, [MIRROR[0], MIRROR[1], MIRROR[0]]), []),
+    ("p", mirror_pitch, unit_row("plvt", 4, 5, [CASCODE[0], CASCODE[1], CASCODE[0]])
+     + [Mos("plvt", 1, 8, ["VDD", "vc"], ["vc"])], []),
+    ("p", mirror_pitch, unit_row("plvt", 8, 10, [MIRROR[0]] * 3), []),
+    ("p", mirror_pitch, unit_row("plvt", 4, 5, [CASCODE[0]] * 3), []),
+    # leg switches upside down under C_S, so that the top plate node stays short
+    ("n", None, [Mos("nlvt", 1, 0.5, ["S", "top"], ["p1"], flip=True),
+                 Mos("n", 0.42, 0.15, ["top", "VSS"], ["p2"], flip=True)], []),
+    (None, None, [Cap(7.8, 7.8, "top", "VSS"), CapArray()], []),
+]
+
+
+def row_width(kind, pitch, items):
+    if pitch:
+        return (len(items) - 1) * pitch + (pitch + items[-1].width) / 2
+    return sum(item.width for item in items) + (len(items) - 1) * (ITEM_GAP if kind else 3.0)
+
+
+# ----------------------------------------------------------------------------
+# Nets: which get stubs, which go to the spine
+# ----------------------------------------------------------------------------
+uses = {}
+for kind, pitch, items, side in ROWS:
+    for item in items + side:
+        for net in item.up + item.down:
+            uses[net] = uses.get(net, 0) + 1
+internal = {net for net, n in uses.items() if n == 1}
+
+homes = {}
+for number, (kind, pitch, items, side) in enumerate(ROWS):
+    below = {net for item in ROWS[number - 1][2] for net in item.up} if number else set()
+    above = {net for item in items + side for net in item.down}
+    above |= {"VSS" if kind == "n" else "VDD"} if kind else set()
+    for net in (below | above) - internal:
+        homes.setdefault(net, set()).add(number)
+spine_nets = [net for net in SPINE if len(homes.get(net, ())) > 1 or net in PORTS + PROBES]
+order = {net: i for i, net in enumerate(["RAMP", "VLOW"] + SPINE)}
+X0 = 3.0 + len(spine_nets) * SPINE_PITCH + 3.0
+spine_x = {net: 3.0 + i * SPINE_PITCH for i, net in enumerate(spine_nets)}
+spine_y = {}
+
+# Blocks beside the transistor rows start past the widest of them. RAMP and
+# VLOW have their own met3 lines beyond those blocks, clear of the clock spine.
+SIDE_X = X0 + max(row_width(*row[:3]) for row in ROWS if row[0]) + 4.0
+spine_x["VLOW"] = snap(SIDE_X + max(sum(b.width + 3.0 for b in row[3]) for row in ROWS) + 3.0)
+spine_x["RAMP"] = spine_x["VLOW"] + SPINE_PITCH
+
+
+def channel(y, pins):
+    """met2 tracks: nets rising from below, one local net met from both sides, nets from above."""
+    rising = {p[0] for p in pins if p[3] == "up"}
+    falling = {p[0] for p in pins if p[3] == "down"}
+    shared = (rising & falling) - set(spine_x)
+    assert len(shared) <= 1, shared
+    halves = [("up", rising - shared), ("both", shared), ("down", falling - shared)]
+    track_y, level = {}, y + 0.8
+    for half, nets in halves:
+        for net in sorted(nets, key=lambda n: (order.get(n, 99), n)):
+            track_y[(half, net)] = level
+            level += TRACK_PITCH
+    key = {(p[0], p[3]): ("both" if p[0] in shared else p[3], p[0]) for p in pins}
+    for net, x, start, direction in pins:
+        ty = track_y[key[(net, direction)]]
+        end = ty + 0.16 if direction == "up" else ty - 0.16
+        rect("met1", x - STUB / 2, start, x + STUB / 2, end)
+        square("via1", x, ty, 0.15)
+    for (half, net), ty in track_y.items():
+        xs = [p[1] for p in pins if key[(p[0], p[3])] == (half, net)]
+        if net in spine_x:
+            xs.append(spine_x[net])
+            square("via2", spine_x[net], ty, 0.2)
+            spine_y.setdefault(net, []).append(ty)
+        rect("met2", min(xs) - 0.25, ty - TRACK / 2, max(xs) + 0.25, ty + TRACK / 2)
+
+
+# ----------------------------------------------------------------------------
+# Rows and channels
+# ----------------------------------------------------------------------------
+y, rising, side_top = 0.0, [], 0.0
+for kind, pitch, items, side in ROWS:
+    falling = {net for item in items + side for net in item.down if net not in internal}
+    if falling & {"RAMP", "VLOW"} or not kind:
+        y = max(y, side_top)
+    channel_y = y
+    y += 1.0 + (len({p[0] for p in rising}) + len(falling) + 1) * TRACK_PITCH
+    y0 = y + (TAP_WIDTH + RING_GAP if kind else 0.5)
+    pins, x, right = [], X0, X0
+    for i, item in enumerate(items):
+        if pitch:
+            x = X0 + i * pitch + (pitch - item.width) / 2
+        pins += item.draw(snap(x), snap(y0), internal)
+        right = snap(x) + item.width
+        x = right + (ITEM_GAP if kind else 3.0)
+    top_y = y0 + max(item.height for item in items)
+    if kind:
+        tap = "ptap" if kind == "n" else "ntap"
+        pins.append(tap_ring(X0 - RING_GAP, y0 - RING_GAP, right + RING_GAP, top_y + 0.45, tap))
+        top_y += 0.45 + TAP_WIDTH
+    x = SIDE_X
+    for block in side:
+        pins += block.draw(snap(x), snap(y + 0.5), internal)
+        side_top = max(side_top, y + 0.5 + block.height + 1.0)
+        x += block.width + 3.0
+    channel(channel_y, rising + [p for p in pins if p[3] == "down"])
+    rising = [p for p in pins if p[3] == "up"]
+    y = top_y
+
+# ----------------------------------------------------------------------------
+# Spine, labels, guard ring
+# ----------------------------------------------------------------------------
+bottom = -1.0
+for net, x in spine_x.items():
+    ys = spine_y.get(net, [bottom])
+    low = bottom if net in PORTS + PROBES else min(ys)
+    rect("met3", x - 0.2, low - 0.2, x + 0.2, max(ys) + 0.2)
+    if net in PORTS + PROBES:
+        top.shapes(index["text3"]).insert(db.DText(net, db.DTrans(db.DVector(x, low))))
+
+box = top.dbbox()
+gx0, gy0, gx1, gy1 = box.left - 1.5, box.bottom - 1.5, box.right + 1.5, box.top + 1.5
+tap_ring(gx0, gy0, gx1, gy1, "ptap")
+vss_x = spine_x["VSS"]
+square("mcon", vss_x, gy0 - TAP_WIDTH / 2, 0.17)
+rect("met1", vss_x - 0.2, gy0 - TAP_WIDTH / 2 - 0.15, vss_x + 0.2, gy0 - TAP_WIDTH / 2 + 0.15)
+stack(vss_x, gy0 - TAP_WIDTH / 2, 1, 3)
+rect("met3", vss_x - 0.2, gy0 - TAP_WIDTH / 2 - 0.3, vss_x + 0.2, bottom)
+outer = top.dbbox()
+rect("outline", outer.left, outer.bottom, outer.right, outer.top)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
+print(f"{OUT}: {outer.width():.2f} x {outer.height():.2f} um")
