@@ -31,12 +31,16 @@ XADC vdd vddd 0 vref vin clk pd start eoc ready d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ad
 
 .control
 save v(vdd) v(xadc.ramp) v(xadc.rst) i(vdd) i(vref)
-* Gear integration, because trapezoidal steps let the branch current of a
-* supply source drift after the circuit has settled.
-option method=gear
+* Gear integration, because trapezoidal steps leave the branch current of a
+* supply source ringing after the circuit has settled. At tt with the
+* tolerances below it swung 0.3 nA either way at the start of the averaging
+* window and still 0.05 nA at its end, around a mean of 0.15 nA.
+* ngspice cuts trtol to 1 in a circuit with XSPICE devices unless xtrtol is
+* set. A truncation error factor of 15 and a charge tolerance of 0.1 fC, as in
+* the ramp bench, cut the run at tt from 521 s to 168 s.
+set xtrtol=15
+option method=gear chgtol=1e-13
 tran 10n 142u
-let vsup = v(vdd)[0]
-let vhalf = 0.5 * vsup
 
 meas tran ramp_at_entry find v(xadc.ramp) at=121.9u
 meas tran ramp_max max v(xadc.ramp) from=122u to=142u

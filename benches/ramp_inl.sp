@@ -42,8 +42,10 @@ save v(ramp) v(vhigh) v(vlow) v(rst)
 * Nearly all of the run's time goes into the leg's clock edges. A truncation
 * error factor of 15 and a charge tolerance of 0.1 fC cut it by a third; at tt
 * they moved inl_mv from 0.116 to 0.107 mV and high_count by 0.007. A factor
-* of 30, or a relative tolerance of 2e-3, was not accurate.
-option trtol=15 chgtol=1e-13
+* of 30, or a relative tolerance of 2e-3, was not accurate. On the extracted
+* block they read the INL up to 0.18 mV high (ss_cold), never low. KLU gives
+* the same figures in four fifths of the time.
+option trtol=15 chgtol=1e-13 klu
 tran 20n 110.35u 0 100n
 
 let trel = -1

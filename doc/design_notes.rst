@@ -220,3 +220,28 @@ given for each.
    are gone after the next one. The bench stopped with an error whenever the second pass
    did not beat the first, which the T-switch made happen at ss_cold. The worse pass is
    now kept in vectors made before the loop.
+
+2.32 Tap ring corners failed li.5
+   The licon cuts at the corners of the first tap rings had li on two adjacent sides only
+   0.08 um short of the enclosure rule. Each side's li now runs the full length of the
+   ring.
+
+2.33 Extracted ramp 42 % too steep
+   The first drawn ramp rose at 12.6 mV/us against 8.9 mV/us. The leg's top-plate node
+   ``top`` had picked up 51 fF of wiring, some 40 % of C_S's 127 fF, and the leg carries
+   about 70 % of the V-to-I current. The two leg switches are now drawn upside down
+   directly under C_S, which leaves ``top`` at 9.8 fF, and the slope reads 8.887 mV/us
+   against 8.888 mV/us on the schematic at tt.
+
+2.34 VLOW moved with the clock and the reset
+   The extraction gave VLOW 0.38 pF to ground where the schematic had assumed 3.6 pF, so
+   clock coupling and the reset switch's charge moved it, and with it the ramp: the ramp
+   bench stopped on a 29 mV dip at the release and 0.9 mV of clock ripple. A met2 plane on
+   VSS under the C_R array (VLOW now 2.1 pF) screens it from the wiring below, and VLOW runs
+   beside RAMP, away from the clock lines. The ripple fell to 0.21 mV and the dip to
+   7.6 mV.
+
+2.35 Reset dummies switched late
+   RSTB crossed the whole block on 38 fF of wiring, so the dummy switches took back the
+   reset switch's charge late. The RSTB inverter now sits at the reset switch (7 fF), and
+   the extracted INL at tt fell from 0.45 to 0.28 mV.

@@ -94,8 +94,10 @@ covers it.
        checks, then the model and the flow, would push it past 30 minutes on 8 cores and
        past 120 minutes on 2.
      - medium
-     - Relaxed truncation and charge tolerances in ``adc_convert`` and ``pd_current``,
-       each figure checked before and after. CI prints its wall and CPU time.
+     - ngspice had held trtol at 1 in the benches with XSPICE devices. ``set xtrtol=15``
+       and a charge tolerance of 0.1 fC cut ``adc_convert`` and ``pd_current`` by 70 %,
+       each figure checked before and after, and KLU cuts the ramp bench by a fifth. CI
+       prints its wall and CPU time.
      - ``runs/ci_time.md``; the closing lines of ``.ci/run``
    * - CR-2
      - ``vi_loop`` probes the inner nets S and y and hangs its leg resistor on S. An

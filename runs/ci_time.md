@@ -1,0 +1,282 @@
+# CPU time of the whole-circuit testbenches
+
+## 1. Change
+
+The testbenches `adc_convert` and `pd_current` simulate the whole converter, with the
+controller compiled by Icarus and run through d_cosim, at tt, ss_cold and ff_hot. Nearly all of
+their time goes into the clock edges. Both now run with the time-step settings of the ramp
+testbench. These never took effect in a whole-circuit testbench before, because ngspice lowers
+trtol to 1 in any circuit that holds XSPICE devices (the log line "Reducing trtol to 1 for
+xspice 'A' devices") and only the control variable `xtrtol` lifts it. An `option trtol=15` on
+its own does nothing in these two testbenches, so the earlier cut of `adc_convert` at tt from
+273 s to 169 s must have come from the charge tolerance alone.
+
+The settings before and after are listed in the table below.
+
+| Setting                   | Before                 | After                |
+|---------------------------|------------------------|----------------------|
+| Integration               | gear, order 2          | gear, order 2        |
+| trtol in effect           | 1                      | 15 (`set xtrtol=15`) |
+| chgtol                    | 1e-14 (default)        | 1e-13                |
+| Largest step, adc_convert | 5 ns (the print step)  | 20 ns                |
+| Largest step, pd_current  | 10 ns (the print step) | 10 ns                |
+
+The stimulus, the stop times and every measure are unchanged, so every conversion, the
+overrange entry into power-down and every printed figure are kept. The largest step of
+`pd_current` stays at 10 ns because `ramp_peak_v` is the largest sampled value of the ramp. The
+two vectors that `pd_current` computed and never used (`vsup`, `vhalf`) are removed.
+
+## 2. Runs
+
+Every run is on the schematic and was made on 2026-12-25 with one ngspice thread, at most three
+runs at once, as
+
+    /usr/bin/time -f "%U %e" signoff sim signoff/adc.toml BENCH --schematic --corner C --samples 0 --out /tmp/citime/BENCH_after_C
+    /usr/bin/time -f "%U %e" signoff sim /tmp/citime/pair.toml BENCH_before --schematic --corner C --samples 0 --out /tmp/citime/BENCH_before_C
+
+The runs before the change use the committed testbenches (the same from 9db2d74 to 8dd4020),
+copied unchanged to /tmp/citime/decks and added as the benches `adc_convert_before` and
+`pd_current_before` by a configuration outside the project that includes `signoff/adc.toml`. `--schematic` was given because `signoff/adc.toml` names the ramp
+generator's layout, which was still being drawn. CPU time is the user time of the whole
+`signoff sim` command. Time points are ngspice's own count of accepted points ("No. of Data
+Rows" in each run log).
+
+The netlists under `spice/` changed while the runs were made, so each pair was run either
+side by side or back to back, and the netlist that each run simulated was compared through the
+`cells.spice` that signoff writes into its run folder. Both runs of every pair saw the same
+netlist, as listed below.
+
+| Pairs                                             | Commit  | `git diff --stat spice/` |
+|---------------------------------------------------|---------|--------------------------|
+| adc_convert tt, pd_current tt and ss_cold         | 60da782 | empty                    |
+| adc_convert ss_cold and ff_hot, pd_current ff_hot | 8e1e85e | empty                    |
+
+Commit 60da782 has the widened reset switch of the ramp generator and no longer has its
+estimated wire loads. Commit 8e1e85e adds the T-switch to the track-and-hold gate. The
+`adc_convert` pair at ff_hot was started at 60da782 with the T-switch already in the work tree,
+which is the netlist of 8e1e85e. A first `adc_convert` pair at ss_cold straddled that change
+and was run again side by side.
+
+## 3. Results
+
+### 3.1 CPU time
+
+The CPU time of `adc_convert` is given below for the runs /tmp/citime/adc_convert_before_C and
+/tmp/citime/adc_convert_after_C.
+
+| Corner  | CPU before (s) | CPU after (s) | Saved | Time points before | Time points after |
+|---------|---------------:|--------------:|------:|-------------------:|------------------:|
+| tt      |            314 |            85 |  73 % |             135301 |             27924 |
+| ss_cold |            340 |            84 |  75 % |             136521 |             27206 |
+| ff_hot  |            293 |            86 |  71 % |             136224 |             25922 |
+| total   |            947 |           256 |  73 % |                    |                   |
+
+The CPU time of `pd_current` is given below for the runs /tmp/citime/pd_current_before_C and
+/tmp/citime/pd_current_after_C.
+
+| Corner  | CPU before (s) | CPU after (s) | Saved | Time points before | Time points after |
+|---------|---------------:|--------------:|------:|-------------------:|------------------:|
+| tt      |            521 |           168 |  68 % |             241572 |             56058 |
+| ss_cold |            507 |           140 |  72 % |             242341 |             54651 |
+| ff_hot  |            587 |           176 |  70 % |             239232 |             54943 |
+| total   |           1616 |           484 |  70 % |                    |                   |
+
+Together the two testbenches fell from 42.7 CPU-minutes to 12.3 CPU-minutes
+per sign-off run, so about 30 CPU-minutes of the 188 of the last clean-clone run are
+freed. The longest single run fell from 587 s to 176 s.
+
+### 3.2 Figures of adc_convert
+
+Every figure that `adc_convert` prints is compared below, from the same runs. The margin is the
+limit less the figure before the change. `code_error` and `power_uw` are bound at tt alone.
+
+| Figure          | Corner  |   Before |    After |     Move |      Limit | Margin | Move / margin |
+|-----------------|---------|---------:|---------:|---------:|-----------:|-------:|--------------:|
+| code_150mv      | tt      |       56 |       56 |        0 |       none |        |               |
+| code_150mv      | ss_cold |       58 |       58 |        0 |       none |        |               |
+| code_150mv      | ff_hot  |       53 |       53 |        0 |       none |        |               |
+| code_200mv      | tt      |      113 |      113 |        0 |       none |        |               |
+| code_200mv      | ss_cold |      117 |      117 |        0 |       none |        |               |
+| code_200mv      | ff_hot  |      106 |      106 |        0 |       none |        |               |
+| code_250mv      | tt      |      169 |      169 |        0 |       none |        |               |
+| code_250mv      | ss_cold |      176 |      176 |        0 |       none |        |               |
+| code_250mv      | ff_hot  |      159 |      159 |        0 |       none |        |               |
+| code_100mv      | tt      |        0 |        0 |        0 |  at most 8 |      8 |             0 |
+| code_100mv      | ss_cold |        0 |        0 |        0 |  at most 8 |      8 |             0 |
+| code_100mv      | ff_hot  |        0 |        0 |        0 |  at most 8 |      8 |             0 |
+| code_error      | tt      |        1 |        1 |        0 |  at most 8 |      7 |             0 |
+| code_error      | ss_cold |        8 |        8 |        0 |       none |        |               |
+| code_error      | ff_hot  |        9 |        9 |        0 |       none |        |               |
+| step_difference | tt      | 0.995844 |  0.99586 | +1.6e-05 |  at most 3 |  2.004 |      < 0.0001 |
+| step_difference | ss_cold |        0 |        0 |        0 |  at most 3 |      3 |             0 |
+| step_difference | ff_hot  |        0 |        0 |        0 |  at most 3 |      3 |             0 |
+| power_uw        | tt      |  42.3523 |  42.5868 |   +0.234 | at most 80 |  37.65 |        0.0062 |
+| power_uw        | ss_cold |  34.7756 |  34.6363 |   -0.139 |       none |        |               |
+| power_uw        | ff_hot  |  54.8597 |  55.3943 |   +0.535 |       none |        |               |
+| gain_error_pct  | tt      | 0.892857 | 0.892857 |        0 |       none |        |               |
+| gain_error_pct  | ss_cold |  5.35714 |  5.35714 |        0 |       none |        |               |
+| gain_error_pct  | ff_hot  | -5.35714 | -5.35714 |        0 |       none |        |               |
+| offset_counts   | tt      |     -0.5 |     -0.5 |        0 |       none |        |               |
+| offset_counts   | ss_cold |       -1 |       -1 |        0 |       none |        |               |
+| offset_counts   | ff_hot  |        0 |        0 |        0 |       none |        |               |
+| hold_error_mv   | tt      |    0.256 |   0.2371 |  -0.0189 |       none |        |               |
+| hold_error_mv   | ss_cold |   0.1967 |   0.1996 |  +0.0029 |       none |        |               |
+| hold_error_mv   | ff_hot  |    0.324 |   0.2877 |  -0.0363 |       none |        |               |
+| ramp_start_mv   | tt      |   0.4616 |   0.4605 |  -0.0011 |       none |        |               |
+| ramp_start_mv   | ss_cold |   0.5041 |   0.5028 |  -0.0013 |       none |        |               |
+| ramp_start_mv   | ff_hot  |  0.46022 |  0.45926 | -0.00096 |       none |        |               |
+| slope_mv_per_us | tt      |  8.89146 |  8.89161 | +0.00015 |       none |        |               |
+| slope_mv_per_us | ss_cold |  8.51217 |  8.50953 | -0.00264 |       none |        |               |
+| slope_mv_per_us | ff_hot  |  9.47141 |  9.47464 | +0.00323 |       none |        |               |
+
+Every code is unchanged at every corner. The largest moves of figures that no row judges are
+0.5 uW of power at ff_hot (1.0 %), 0.036 mV of hold error at ff_hot (0.04 count) and
+0.003 mV/us of slope (0.03 %).
+
+### 3.3 Figures of pd_current
+
+Every figure that `pd_current` prints is compared below, from the same runs.
+
+| Figure       | Corner  |   Before |    After |     Move |       Limit |  Margin | Move / margin |
+|--------------|---------|---------:|---------:|---------:|------------:|--------:|--------------:|
+| current_na   | tt      | 0.149737 | 0.149729 |   -8e-06 | at most 200 |   199.9 |      < 0.0001 |
+| current_na   | ss_cold | 0.125857 | 0.125852 |   -5e-06 | at most 200 |   199.9 |      < 0.0001 |
+| current_na   | ff_hot  | 0.326079 | 0.326158 | +7.9e-05 | at most 200 |   199.7 |      < 0.0001 |
+| ramp_peak_v  | tt      |  1.95641 |  1.95789 | +0.00148 | at most 1.7 | -0.2564 |     row fails |
+| ramp_peak_v  | ss_cold |  1.95359 |   1.9513 | -0.00229 | at most 1.7 | -0.2536 |     row fails |
+| ramp_peak_v  | ff_hot  |  1.97924 |  1.97579 | -0.00345 | at most 1.7 | -0.2792 |     row fails |
+| ramp_entry_v | tt      | 0.985566 | 0.985644 | +7.8e-05 |        none |         |               |
+| ramp_entry_v | ss_cold | 0.948206 | 0.948235 | +2.9e-05 |        none |         |               |
+| ramp_entry_v | ff_hot  |  1.04311 |  1.04325 | +0.00014 |        none |         |               |
+| rst_low_v    | tt      |      1.8 |      1.8 |        0 |        none |         |               |
+| rst_low_v    | ss_cold |      1.7 |      1.7 |        0 |        none |         |               |
+| rst_low_v    | ff_hot  |      1.9 |      1.9 |        0 |        none |         |               |
+
+The row `pd_ramp_peak` fails before and after the change on these netlists, because the
+estimated wire loads of the ramp generator were removed from its schematic in commit 60da782
+(section 5). To show the move of `ramp_peak_v` against a real margin, the same pair was run
+with those five capacitors (CCCB, CWS, CWY, CCRB and CWR, as in commit 9db2d74) put back into a
+copy of the ramp generator's netlist of 8e1e85e, through a configuration outside the project
+(/tmp/citime/loads.toml). The figures of those runs (/tmp/citime/loads_pd_current_before_C and
+/tmp/citime/loads_pd_current_after_C, schematic) are given below.
+
+| Figure       | Corner  |   Before |    After |      Move |       Limit | Margin | Move / margin |
+|--------------|---------|---------:|---------:|----------:|------------:|-------:|--------------:|
+| current_na   | tt      | 0.156694 | 0.156687 |    -7e-06 | at most 200 |  199.8 |      < 0.0001 |
+| current_na   | ss_cold |  0.13398 | 0.133974 |    -6e-06 | at most 200 |  199.9 |      < 0.0001 |
+| current_na   | ff_hot  | 0.522814 | 0.522807 |    -7e-06 | at most 200 |  199.5 |      < 0.0001 |
+| ramp_peak_v  | tt      |  1.19923 |  1.19923 |         0 | at most 1.7 | 0.5008 |             0 |
+| ramp_peak_v  | ss_cold |  1.19947 |  1.19947 |         0 | at most 1.7 | 0.5005 |             0 |
+| ramp_peak_v  | ff_hot  |  1.20002 |  1.20002 |         0 | at most 1.7 |    0.5 |             0 |
+| ramp_entry_v | tt      | 0.984113 |  0.98426 | +0.000147 |        none |        |               |
+| ramp_entry_v | ss_cold | 0.946741 | 0.946789 |  +4.8e-05 |        none |        |               |
+| ramp_entry_v | ff_hot  |  1.04165 |  1.04184 |  +0.00019 |        none |        |               |
+| rst_low_v    | tt      |  1.79999 |  1.79999 |         0 |        none |        |               |
+| rst_low_v    | ss_cold |  1.69999 |  1.69999 |         0 |        none |        |               |
+| rst_low_v    | ff_hot  |  1.89999 |  1.89999 |         0 |        none |        |               |
+
+Those runs took 575, 541, 539 CPU seconds before the change and 154, 146, 152 after it, at tt,
+ss_cold and ff_hot.
+
+### 3.4 Other settings tried
+
+Other settings were tried at tt first, each in a copy of the testbench run through
+/tmp/citime/pair.toml on the schematic. Netlist A is commit 9db2d74 with the widened reset
+switch and its estimated wire loads, and netlist B is commit 60da782. The runs are listed below.
+
+| Run                        | Netlist | Integration | trtol | chgtol | Largest step | CPU (s) | Time points | Figures                          |
+|----------------------------|---------|-------------|------:|-------:|-------------:|--------:|------------:|----------------------------------|
+| /tmp/citime/adc_ttr_tt     | A       | trapezoidal |     1 |  1e-13 |         5 ns |     142 |       53413 | codes 56, 113, 169, 0, 42.347 uW |
+| /tmp/citime/adc_gx7_tt     | A       | gear        |     7 |  1e-13 |         5 ns |     108 |       39775 | codes 56, 113, 169, 0, 42.267 uW |
+| /tmp/citime/adc_gx15_tt    | A       | gear        |    15 |  1e-13 |         5 ns |      89 |       35014 | codes 56, 113, 169, 0, 42.570 uW |
+| /tmp/citime/adc_gx15m20_tt | B       | gear        |    15 |  1e-13 |        20 ns |      76 |       27924 | codes 56, 113, 169, 0, 42.587 uW |
+| /tmp/citime/pd_gtr_tt      | A       | gear        |     1 |  1e-13 |        10 ns |     327 |      133814 | 0.15192 nA, ramp peak 1.1992 V   |
+| /tmp/citime/pd_ttr_tt      | A       | trapezoidal |     1 |  1e-13 |        10 ns |     259 |       92520 | 0.15192 nA, ramp peak 1.1992 V   |
+| /tmp/citime/pd_gx15_tt     | B       | gear        |    15 |  1e-13 |        10 ns |     144 |       56058 | 0.14973 nA, ramp peak 1.9579 V   |
+| /tmp/citime/pd_tx15_tt     | B       | trapezoidal |    15 |  1e-13 |        10 ns |      92 |       47390 | 0.14975 nA, ramp peak 1.9570 V   |
+
+Trapezoidal integration at trtol 1 saves less than the factor of 15 does, and at trtol 15 it
+leaves the supply current ringing (section 4). A factor of 7 saves less than 15 with the same
+codes. The largest step of `adc_convert` was then raised to 20 ns. That run saw netlist B, so
+its figures are judged by the pairs of section 3.2 rather than against the rows above it.
+
+## 4. Power-down current over its averaging window
+
+`pd_current` keeps gear integration. With trapezoidal integration and the same tolerances
+(run /tmp/citime/pd_tx15_tt, schematic, netlist of 60da782) the current has the same mean in
+every microsecond, but it rings from point to point around that mean and the ringing does not
+die out. With gear (run /tmp/citime/pd_gx15_tt, the settings of this change with the trace
+written out) the current only settles, and its spread within each microsecond is its own
+slope. The current of both runs over the averaging window is given below.
+
+| Window (us) | Gear mean (nA) | Gear range (nA) | Trapezoidal mean (nA) | Trapezoidal range (nA) |
+|-------------|---------------:|----------------:|----------------------:|-----------------------:|
+| 132 to 133  |         0.1547 |  0.154 to 0.156 |                0.1547 |        -0.171 to 0.480 |
+| 133 to 134  |         0.1531 |  0.152 to 0.154 |                0.1531 |         0.014 to 0.293 |
+| 134 to 135  |         0.1518 |  0.151 to 0.152 |                0.1518 |         0.103 to 0.202 |
+| 135 to 136  |         0.1506 |  0.150 to 0.151 |                0.1506 |         0.130 to 0.170 |
+| 136 to 137  |         0.1497 |  0.149 to 0.150 |                0.1497 |         0.116 to 0.183 |
+| 137 to 138  |         0.1488 |  0.148 to 0.149 |                0.1488 |         0.108 to 0.189 |
+| 138 to 139  |         0.1481 |  0.148 to 0.148 |                0.1481 |         0.103 to 0.192 |
+| 139 to 140  |         0.1474 |  0.147 to 0.148 |                0.1474 |         0.100 to 0.194 |
+| 140 to 141  |         0.1469 |  0.147 to 0.147 |                0.1469 |         0.098 to 0.195 |
+| 141 to 142  |         0.1463 |  0.146 to 0.147 |                0.1464 |         0.097 to 0.195 |
+
+The gear trace at ss_cold and ff_hot (runs /tmp/citime/pd_gx15_ss_cold and
+/tmp/citime/pd_gx15_ff_hot, netlist of 8e1e85e) falls in the same way, from 0.136 to 0.126 nA
+and from 0.337 to 0.323 nA over the window, without ringing.
+
+## 5. Open item found
+
+On the schematic of commit 60da782 and later, the ramp rises to 1.95 to 1.98 V after
+power-down is entered from the overrange conversion, against the 1.7 V of `pd_ramp_peak`, at
+every corner and with either setting. With the five estimated wire loads put back it peaks at
+1.199 to 1.200 V at every corner, and CCRB (3.6 pF from VLOW to VSS) alone gives 1.1995 V at tt
+(run /tmp/citime/ccrb_pd_current_after_tt, schematic, settings of this change). The likely
+mechanism is that VLOW keeps no capacitance to ground once the ladder is shut down, so RAMP,
+held to it by C_R, is carried up with it. The row must be judged with the extracted layout of
+the ramp generator, which has to supply that load, or with CCRB kept in the schematic until
+then.
+
+The layout of the ramp generator (commit 8dd4020) supplies that load. Its extraction gives
+VLOW 2.1 pF to VSS, most of it from a met2 plane under the C_R array, and with it `pd_current`
+on the extracted ramp generator reads a ramp peak of 1.203, 1.222 and 1.200 V at tt, ss_cold
+and ff_hot, and 0.099, 0.089 and 0.528 nA (`signoff sim signoff/adc.toml pd_current
+--samples 0`, 2026-12-25). Each of those runs took about 210 s, against 140 to 176 s on the
+schematic.
+
+## 6. Ramp testbench on the extracted block
+
+The ramp testbench is the largest share of a sign-off run, with 123 runs for its corner and
+mismatch rows. Its own settings (`trtol=15 chgtol=1e-13`, trapezoidal integration, no XSPICE
+devices, so the factor of 15 takes effect) were checked on the extracted ramp generator of
+commit 8dd4020 at ss_cold and ff_hot against the default tolerances, and KLU was tried beside
+them. Every run below is `signoff sim signoff/adc.toml ramp_inl --corner C --samples 0` from a
+copy of the tree with only the option line changed, on 2026-12-25, with four to seven runs on
+the machine at once, so the CPU seconds are only comparable within this table.
+
+| Settings                    | Solver | Corner  | inl_mv | high_count | CPU (s) |
+|-----------------------------|--------|---------|-------:|-----------:|--------:|
+| trtol=15 chgtol=1e-13       | sparse | tt      | 0.2756 |     896.52 |     107 |
+| trtol=15 chgtol=1e-13       | KLU    | tt      | 0.2756 |     896.52 |      88 |
+| trtol=15 chgtol=1e-13       | KLU    | ss_cold | 0.4532 |     934.53 |      92 |
+| trtol=15 chgtol=1e-13       | KLU    | ff_hot  | 0.2456 |     841.52 |      97 |
+| default tolerances          | KLU    | ss_cold | 0.2755 |     934.53 |     175 |
+| default tolerances          | KLU    | ff_hot  | 0.2338 |     840.52 |     173 |
+| trtol=15                    | KLU    | ss_cold | 0.2645 |     933.53 |     107 |
+| chgtol=1e-13                | KLU    | ss_cold | 0.2798 |     934.53 |     104 |
+| chgtol=1e-13                | KLU    | tt      | 0.2577 |     894.52 |     110 |
+
+KLU gives the same figures to the last digit and saves a fifth of the time, so the testbench
+now uses it (KLU is kept out of the noise testbench, where it fails). The relaxed tolerances
+read the INL 0.18 mV high at ss_cold and 0.012 mV high at ff_hot on the extracted block, and
+never low. The largest deviation lies 0.14 us after the release in every run, where VLOW is
+still settling from the reset switch's release and carries the clock's ripple (about 0.25 mV
+peak to peak). `high_count` moves by one count between settings, because the ramp's ripple
+decides in which clock period it first crosses VHIGH. The settings are kept, because the
+tolerances that read the INL exactly cost 1.9 times the CPU time and the 123 runs would then
+not fit the sign-off run's budget, and the INL that they give is on the safe side. The
+schematic run at tt with the estimated wire loads took 67 s (`runs/ramp_restart.md`), so the
+extracted block costs about a third more. One run with `rusage all` (tt, KLU, this setting)
+spent 75 s in the transient, 56 s of it in device evaluation, over 38,498 time points and
+204,370 iterations.
