@@ -39,13 +39,13 @@ VIN   vin 0 0.5
 .control
 save v(ramp) v(vhigh) v(vlow) v(rst)
 
-* Nearly all of the run's time goes into the leg's clock edges. A truncation
-* error factor of 15 and a charge tolerance of 0.1 fC cut it by a third; at tt
-* they moved inl_mv from 0.116 to 0.107 mV and high_count by 0.007. A factor
-* of 30, or a relative tolerance of 2e-3, was not accurate. On the extracted
-* block they read the INL up to 0.18 mV high (ss_cold), never low. KLU gives
-* the same figures in four fifths of the time.
-option trtol=15 chgtol=1e-13 klu
+* Nearly all of the run's time goes into the leg's clock edges, so the
+* truncation error factor is raised to 15. A charge tolerance of 0.1 fC beside
+* it was a third faster on the schematic, but on the extracted block it let the
+* leg's charge per cycle drift for some 10 us at a time, for up to 1.5 mV of
+* false INL in the ss_cold mismatch set. KLU gives the same figures in four
+* fifths of the time.
+option trtol=15 klu
 tran 20n 110.35u 0 100n
 
 let trel = -1

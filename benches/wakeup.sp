@@ -33,8 +33,10 @@ XCMP  vdd 0 pd ib_comp ramp vin cmp_out comparator
 VIN   vin 0 0.5
 
 * The settling band is 0.1 %, the size of the default relative tolerance, so
-* the tolerance is tightened to keep integration error out of the figure.
-.options reltol=1e-4
+* the tolerance is tightened to keep integration error out of the figure. A
+* charge tolerance of 0.1 fC moved the figure by 1.3 us at ff_hot on the
+* extracted ramp generator, so only the solver is changed for speed.
+.options reltol=1e-4 klu
 
 .control
 save i(vsense) v(pd)

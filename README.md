@@ -25,7 +25,7 @@ The diagram below shows the five analog blocks, the controller and the signals b
  | const-gm |  IB_COMP -------------------------------------------->  |  comparator  |
  +----------+                                                         | folded lvt   |--+
                                                                       +-------^------+  |
-  VIN --1k--> track_hold (lvt transmission gate, 8 pF MIM) --- HOLD ----------+        |
+  VIN --1k--> track_hold (lvt T-switch gate, 8 pF MIM) ------ HOLD ----------+        |
                     ^ TRACK                                                             |
                     |                                                                   |
    CLK, PD, START -->  adc_ctrl (SystemVerilog) <---- cmp (kit buffer) -----------------+
@@ -85,9 +85,10 @@ each corner. The last four rows are the project's own.
 ## 3 Use
 
 The project needs the `signoff` sign-off tool, ngspice 45 with d_cosim, Icarus Verilog 13,
-Python 3 with NumPy and the SKY130A PDK under `$PDK_ROOT`. Only a `signoff run` whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on the
-pending list in `signoff/pending`, which CI prints.
+Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy and the
+SKY130A PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every miss stands on the pending list in
+`signoff/pending`, which CI prints.
 
 Two commands do all the work on a fresh machine. The first runs a whole-circuit conversion at
 the typical corner and prints its codes, and the second installs the packages and passes the
@@ -99,7 +100,10 @@ bash .ci/run
 ```
 
 `make test` runs the tests without the installs, and `make sim BENCH=ramp_inl CORNER=ss_cold`
-runs one bench at one corner.
+runs one bench at one corner. `make gds` draws the ramp generator into
+`build/gds/ramp_gen.gds`, and `make png` renders `doc/img/ramp_gen_layout.png` from it.
+`make crossings` runs each block's shortest bench at the five process and supply crossings
+outside CI, recorded in `runs/crossings.md`.
 
 ## 4 Contents
 
@@ -108,10 +112,11 @@ The files are laid out as follows.
 | Path | Contents |
 |------|----------|
 | `spice/` | the five blocks, one hand-written subcircuit a file, and the top level `adc_core.spice` |
+| `layout/` | the ramp generator's klayout.db script and the script that renders its picture |
 | `rtl/adc_ctrl.sv` | the controller |
 | `benches/` | one ngspice deck a bench, and the controller's d_cosim wrapper |
 | `tools/` | measurement post steps (ramp INL fit, settling search, noise integral) |
 | `tests/` | tests of the tools, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
-| `runs/` | records of design attempts |
+| `signoff/` | the two sign-off configurations (`adc.toml`, `ramp_gen.toml`), the locked limits and the pending list |
+| `doc/` | design review table, design notes and the layout picture |
+| `runs/` | records of design attempts, the crossings and the CPU time of the benches |
