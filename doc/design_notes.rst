@@ -10,9 +10,11 @@ Design notes
 
 The code of an input is the count from the ramp's release to the first clock edge at
 which the synchronised comparator output is high, less the controller's latency constant
-of 2. The table below lists each term of the 150 mV code at tt with its sign, as counts
-added to the nominal 56. The figures come from the tt runs of ``ramp_inl``, ``th_droop``
-and ``adc_convert`` on the schematic, in the whole sign-off run of the README's table.
+of 2. The table below lists each term of the code of a 0.150 V input (50 mV above the low
+end point) at tt with its sign, as counts added to the nominal 56. The figures come from the
+tt runs of ``ramp_inl``, ``th_droop`` and ``adc_convert`` in the clean-clone sign-off run of
+commit f8b2998 (the README's table), with the ramp generator extracted from its layout and
+the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +23,17 @@ and ``adc_convert`` on the schematic, in the whole sign-off run of the README's 
    * - Term
      - Counts
      - Source
-   * - Ramp start above VLOW (reset switch drop of I_R, 2.04 mV)
-     - -2.3
+   * - Ramp start above VLOW (reset switch drop of I_R, 0.50 mV)
+     - -0.6
      - ``ramp_inl.start_mv``
    * - VLOW carrying I_R
      - 0
      - absorbed by the ladder's bottom segment
-   * - T&H pedestal (HOLD 0.26 mV below VIN)
-     - -0.3
+   * - T&H pedestal (HOLD 0.18 mV below VIN)
+     - -0.2
      - ``adc_convert.hold_error_mv``
-   * - Comparator delay and offset (1.1 mV at the trip)
-     - +1.3
+   * - Comparator delay and offset (1.11 mV at the trip)
+     - +1.2
      - ``th_droop.trip_down_mv``
    * - Quantisation after the latency constant
      - -1 to 0
@@ -39,15 +41,16 @@ and ``adc_convert`` on the schematic, in the whole sign-off run of the README's 
    * - Kickback charge drawn before the trip
      - 0
      - the HOLD-side device is never off, HOLD moves 7 uV
-   * - Span error (897.04 counts against 896)
-     - +0.2
-     - ``ramp_inl.high_count``, 0.19 per count of span
+   * - Span error (894.52 counts against 896)
+     - -0.1
+     - ``ramp_inl.high_count``, 0.0625 per count of span
    * - Total
-     - -2.1 to -1.1
-     - code 55 measured in ``adc_convert``
+     - -0.7 to +0.3
+     - code 56 measured in ``adc_convert``
 
-The latency constant is left at the synchroniser's two clocks. Centring the remaining
--1.6 counts would take a fractional constant, and the 8-count row is met with margin.
+The latency constant is left at the synchroniser's two clocks. The wider reset switch
+lowered the ramp's start from 2.04 mV to 0.50 mV, and the code reads 56 where the first
+cut read 55. The 8-count row is met with margin.
 
 2. Design failures
 ------------------
@@ -245,3 +248,12 @@ given for each.
    RSTB crossed the whole block on 38 fF of wiring, so the dummy switches took back the
    reset switch's charge late. The RSTB inverter now sits at the reset switch (7 fF), and
    the extracted INL at tt fell from 0.45 to 0.28 mV.
+
+2.36 Ramp bench tolerances failed on the extracted block
+   The first sign-off run on the extracted ramp generator failed the mismatch INL row with
+   1.54 mV at ss_cold, with eleven of the 120 samples over 0.8 mV. The bench's charge
+   tolerance of 0.1 fC beside a truncation factor of 15 let the integration of the leg's
+   charge per cycle settle into a different error for some 10 us at a time, and the slope
+   moved by 2.5 % while it did. With the charge tolerance at its default the same samples
+   read 0.26 to 0.30 mV, within 0.011 mV of a run at the default tolerances
+   (``runs/ci_time.md``), at about a seventh more CPU time.

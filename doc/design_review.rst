@@ -96,9 +96,12 @@ covers it.
      - medium
      - ngspice had held trtol at 1 in the benches with XSPICE devices. ``set xtrtol=15``
        and a charge tolerance of 0.1 fC cut ``adc_convert`` and ``pd_current`` by 70 %,
-       each figure checked before and after, and KLU cuts the ramp bench by a fifth. CI
-       prints its wall and CPU time.
-     - ``runs/ci_time.md``; the closing lines of ``.ci/run``
+       each figure checked before and after, and KLU cuts the ramp and wake-up benches by
+       a fifth. CI prints its wall and CPU time. Not fixed in full: on the extracted ramp
+       generator the 123 ramp runs take about 200 CPU-minutes with tolerances that hold,
+       and the run took 30 min 13 s and 224 CPU-minutes.
+     - ``runs/ci_time.md``; the closing lines of ``.ci/run``; project item ``ci_budget`` in
+       ``signoff/pending``
    * - CR-2
      - ``vi_loop`` probes the inner nets S and y and hangs its leg resistor on S. An
        extracted netlist need not keep those names, and a layout fault reaches only nets

@@ -248,35 +248,67 @@ schematic.
 ## 6. Ramp testbench on the extracted block
 
 The ramp testbench is the largest share of a sign-off run, with 123 runs for its corner and
-mismatch rows. Its own settings (`trtol=15 chgtol=1e-13`, trapezoidal integration, no XSPICE
-devices, so the factor of 15 takes effect) were checked on the extracted ramp generator of
-commit 8dd4020 at ss_cold and ff_hot against the default tolerances, and KLU was tried beside
-them. Every run below is `signoff sim signoff/adc.toml ramp_inl --corner C --samples 0` from a
-copy of the tree with only the option line changed, on 2026-12-25, with four to seven runs on
-the machine at once, so the CPU seconds are only comparable within this table.
+mismatch rows. Its settings were checked on the extracted ramp generator of commit 8dd4020
+against the default tolerances at ss_cold and ff_hot, and KLU was tried beside them. Every
+run below is `signoff sim signoff/adc.toml ramp_inl --corner C --samples 0` (or `--samples 4`
+for the mismatch column) from a copy of the tree with only the lines named changed, on
+2026-12-25, with four to twenty runs on the machine at once, so the CPU seconds are only
+comparable within a group of rows run together.
 
-| Settings                    | Solver | Corner  | inl_mv | high_count | CPU (s) |
-|-----------------------------|--------|---------|-------:|-----------:|--------:|
-| trtol=15 chgtol=1e-13       | sparse | tt      | 0.2756 |     896.52 |     107 |
-| trtol=15 chgtol=1e-13       | KLU    | tt      | 0.2756 |     896.52 |      88 |
-| trtol=15 chgtol=1e-13       | KLU    | ss_cold | 0.4532 |     934.53 |      92 |
-| trtol=15 chgtol=1e-13       | KLU    | ff_hot  | 0.2456 |     841.52 |      97 |
-| default tolerances          | KLU    | ss_cold | 0.2755 |     934.53 |     175 |
-| default tolerances          | KLU    | ff_hot  | 0.2338 |     840.52 |     173 |
-| trtol=15                    | KLU    | ss_cold | 0.2645 |     933.53 |     107 |
-| chgtol=1e-13                | KLU    | ss_cold | 0.2798 |     934.53 |     104 |
-| chgtol=1e-13                | KLU    | tt      | 0.2577 |     894.52 |     110 |
+| Settings                    | Solver | Corner  | inl_mv | high_count | Samples 1 to 4, largest inl_mv | CPU (s) |
+|-----------------------------|--------|---------|-------:|-----------:|-------------------------------:|--------:|
+| trtol=15 chgtol=1e-13       | sparse | tt      | 0.2756 |     896.52 |                                |     107 |
+| trtol=15 chgtol=1e-13       | KLU    | tt      | 0.2756 |     896.52 |                                |      88 |
+| trtol=15 chgtol=1e-13       | KLU    | ss_cold | 0.4532 |     934.53 | 1.5407 (sample 4)              |      92 |
+| trtol=15 chgtol=1e-13       | KLU    | ff_hot  | 0.2456 |     841.52 |                                |      97 |
+| default tolerances          | KLU    | ss_cold | 0.2755 |     934.53 |                                |     175 |
+| default tolerances          | KLU    | ff_hot  | 0.2338 |     840.52 |                                |     173 |
+| trtol=15                    | KLU    | ss_cold | 0.2645 |     933.53 | 0.3012 (sample 3)              |     107 |
+| chgtol=1e-13                | KLU    | ss_cold | 0.2798 |     934.53 |                                |     104 |
+| chgtol=1e-13                | KLU    | tt      | 0.2577 |     894.52 |                                |     110 |
 
 KLU gives the same figures to the last digit and saves a fifth of the time, so the testbench
-now uses it (KLU is kept out of the noise testbench, where it fails). The relaxed tolerances
-read the INL 0.18 mV high at ss_cold and 0.012 mV high at ff_hot on the extracted block, and
-never low. The largest deviation lies 0.14 us after the release in every run, where VLOW is
-still settling from the reset switch's release and carries the clock's ripple (about 0.25 mV
-peak to peak). `high_count` moves by one count between settings, because the ramp's ripple
-decides in which clock period it first crosses VHIGH. The settings are kept, because the
-tolerances that read the INL exactly cost 1.9 times the CPU time and the 123 runs would then
-not fit the sign-off run's budget, and the INL that they give is on the safe side. The
-schematic run at tt with the estimated wire loads took 67 s (`runs/ramp_restart.md`), so the
-extracted block costs about a third more. One run with `rusage all` (tt, KLU, this setting)
-spent 75 s in the transient, 56 s of it in device evaluation, over 38,498 time points and
-204,370 iterations.
+uses it (it stays out of the noise testbench, where it fails). The two relaxed tolerances
+together, which the schematic had taken without harm, do not hold on the extracted block.
+The first clean-clone sign-off run with them (commit 59ac4d6) failed `ramp_inl_mismatch` with
+1.54 mV at ss_cold sample 4 and eleven of the 120 samples above 0.8 mV, all at ss_cold. A
+rerun of that sample with the inner nodes written out showed the leg's charge per cycle
+changing for some 10 us at a time: between 15 and 25 us after the start S rose by 0.4 mV, the
+mirror gate y by 2 mV, and the ramp's slope fell by 2.5 % while every node had been steady
+to a microvolt before and after. Each tolerance alone reads the INL within 0.011 mV of the
+default tolerances, so the testbench keeps the truncation factor of 15 and drops the charge
+tolerance. `high_count` moves by one count between settings, because the ramp's clock
+ripple decides in which period it first crosses VHIGH.
+
+Three faster settings were tried on the same runs and refused, because each changed the
+figures:
+
+| Change                                           | Corner  | Figures                                    |
+|--------------------------------------------------|---------|--------------------------------------------|
+| Clock as a 10 MHz sine into the buffer, no breakpoints | ss_cold | inl_mv 2.6 to 5.3 mV, tcross not found in one run |
+| `bypass=1`                                        | ss_cold | inl_mv 2.94 mV, high_count 1001.5          |
+| `wakeup`: chgtol=1e-13 and a 20 ns largest step   | ff_hot  | settle_us 4.11 against 2.78 us             |
+
+KLU alone in `wakeup` gives 2.7768 us at ff_hot as before and saves about a fifth. One run
+with `rusage all` (tt, KLU, both relaxed tolerances) spent 75 s in the transient, 56 s of it
+in device evaluation, over 38,498 time points and 204,370 iterations. The extracted block
+has 102 transistors against 83 in the schematic, because the layout's dummy devices are
+simulated too.
+
+## 7. Whole sign-off runs
+
+Both runs below are `bash .ci/run` on a clean clone with the shared folder beside it, on this
+8-core machine with nothing else running, 2026-12-25. The CPU time is what `.ci/run` prints
+for all that it ran, and the seconds by bench are the sums of each run folder's time from
+deck to log, so they include the waiting of a run for a core.
+
+| Commit  | Wall (s) | User CPU (min) | ramp_inl (s, 123 runs) | pd_current | wakeup | adc_convert | the rest | Verdict |
+|---------|---------:|---------------:|-----------------------:|-----------:|-------:|------------:|---------:|---------|
+| 59ac4d6 |     1673 |            201 |                  10380 |        658 |    553 |         403 |       92 | adc FAIL: `ramp_inl_mismatch` 1.54 mV at ss_cold sample 4 (section 6) |
+| f8b2998 |     1813 |            224 |                  12154 |        545 |    385 |         305 |       73 | adc OPEN, ramp_gen PASS |
+
+With tolerances that hold on the extracted ramp generator, the 123 ramp runs alone take
+some 200 CPU-minutes, so the run misses both its budget of 200 CPU-minutes and, by 13 s, its
+30 minutes on 8 cores. signoff starts the benches in the order of the rows, so the ramp runs
+come first and `pd_current` runs last. On a machine with 2 cores the same run would take
+about 113 minutes of simulation, near the 120-minute limit of CI.
