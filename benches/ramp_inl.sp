@@ -43,7 +43,7 @@ save v(ramp) v(vhigh) v(vlow) v(rst)
 * truncation error factor is raised to 15. A charge tolerance of 0.1 fC beside
 * it was a third faster on the schematic, but on the extracted block it let the
 * leg's charge per cycle drift for some 10 us at a time, for up to 1.5 mV of
-* false INL in the ss_cold mismatch set. KLU gives the same figures in four
+* false INL in the ss_cold mismatch set. KLU gave the same figures in four
 * fifths of the time.
 option trtol=15 klu
 tran 20n 110.35u 0 100n

@@ -99,7 +99,7 @@ covers it.
        each figure checked before and after, and KLU cuts the ramp and wake-up benches by
        a fifth. CI prints its wall and CPU time. Not fixed in full: on the extracted ramp
        generator the 123 ramp runs take about 200 CPU-minutes with tolerances that hold,
-       and the run took 30 min 13 s and 224 CPU-minutes.
+       and the run took 30 to 32 minutes and 224 to 238 CPU-minutes.
      - ``runs/ci_time.md``; the closing lines of ``.ci/run``; project item ``ci_budget`` in
        ``signoff/pending``
    * - CR-2

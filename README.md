@@ -41,8 +41,9 @@ most of the slope follows a ratio of MIM capacitors and the clock rather than R 
 ## 2 Results
 
 The table below is the `spec/table.md` of `signoff run signoff/adc.toml` in the run that
-`.ci/run` made on a clean clone of commit f8b2998 (2026-12-25, 30 min 13 s on 8 cores,
-224 CPU-minutes of user time). The ramp generator is simulated from its drawn layout,
+`.ci/run` made on a clean clone of commit 494cd27 (2026-12-25, 32 min 9 s on 8 cores,
+238 CPU-minutes of user time). The run of commit f8b2998, whose benches and circuits are
+the same, gave the same table in 30 min 13 s and 224 CPU-minutes. The ramp generator is simulated from its drawn layout,
 extracted by Magic with capacitance only, in every bench that holds it. The bias, ladder,
 track-and-hold and comparator are simulated from their schematics with estimated wire
 loads. The Source column gives what each row's bench simulated, because signoff calls every
@@ -109,9 +110,9 @@ channel below each row and, where it spans rows, one met3 spine on the left.
 
 ![Ramp generator layout](doc/img/ramp_gen_layout.png)
 
-Two of the CI budgets were missed in this run. The run took 30 min 13 s on 8 cores against
-30 minutes, and 224 CPU-minutes of user time against 200, of which the 123 ramp runs took
-203 (99 s each) on the extracted block. The faster tolerances that had fitted the budget on
+Two of the CI budgets were missed in both runs. They took 30 min 13 s and 32 min 9 s on 8
+cores against 30 minutes, and 224 and 238 CPU-minutes of user time against 200, of which the
+123 ramp runs took 203 and 214 (99 s and 104 s each) on the extracted block. The faster tolerances that had fitted the budget on
 the schematic read up to 1.5 mV of false INL on the extracted block (`runs/ci_time.md`). On
 a machine with 2 cores the run would take close to the 120-minute limit.
 

@@ -306,9 +306,11 @@ deck to log, so they include the waiting of a run for a core.
 |---------|---------:|---------------:|-----------------------:|-----------:|-------:|------------:|---------:|---------|
 | 59ac4d6 |     1673 |            201 |                  10380 |        658 |    553 |         403 |       92 | adc FAIL: `ramp_inl_mismatch` 1.54 mV at ss_cold sample 4 (section 6) |
 | f8b2998 |     1813 |            224 |                  12154 |        545 |    385 |         305 |       73 | adc OPEN, ramp_gen PASS |
+| 494cd27 |     1929 |            238 |                  12816 |        574 |    460 |         347 |       62 | adc OPEN, ramp_gen PASS, the same table as f8b2998 |
 
 With tolerances that hold on the extracted ramp generator, the 123 ramp runs alone take
-some 200 CPU-minutes, so the run misses both its budget of 200 CPU-minutes and, by 13 s, its
-30 minutes on 8 cores. signoff starts the benches in the order of the rows, so the ramp runs
+some 200 to 214 CPU-minutes, so the run misses both its budget of 200 CPU-minutes and its 30
+minutes on 8 cores. The last two commits differ in documents and in the order of the
+`[[bench]]` entries only, so the 6 % between them is the spread of the machine. signoff starts the benches in the order of the rows, so the ramp runs
 come first and `pd_current` runs last. On a machine with 2 cores the same run would take
 about 113 minutes of simulation, near the 120-minute limit of CI.
