@@ -34,8 +34,8 @@ save v(vdd) v(vddd) v(vref) v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d
 * Gear integration, because trapezoidal steps let the branch current of a
 * supply source drift after the circuit has settled.
 * ngspice cuts trtol to 1 in a circuit with XSPICE devices unless xtrtol is
-* set. A truncation error factor of 15 and a charge tolerance of 0.1 fC, as in
-* the ramp bench, and a largest step of 20 ns cut the run at tt from 314 s to
+* set. A truncation error factor of 15 and a charge tolerance of 0.1 fC
+* and a largest step of 20 ns cut the run at tt from 314 s to
 * 85 s with every code unchanged.
 set xtrtol=15
 option method=gear chgtol=1e-13

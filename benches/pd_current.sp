@@ -36,8 +36,8 @@ save v(vdd) v(xadc.ramp) v(xadc.rst) i(vdd) i(vref)
 * tolerances below it swung 0.3 nA either way at the start of the averaging
 * window and still 0.05 nA at its end, around a mean of 0.15 nA.
 * ngspice cuts trtol to 1 in a circuit with XSPICE devices unless xtrtol is
-* set. A truncation error factor of 15 and a charge tolerance of 0.1 fC, as in
-* the ramp bench, cut the run at tt from 521 s to 168 s.
+* set. A truncation error factor of 15 and a charge tolerance of 0.1 fC
+* cut the run at tt from 521 s to 168 s.
 set xtrtol=15
 option method=gear chgtol=1e-13
 tran 10n 142u
