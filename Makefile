@@ -37,10 +37,52 @@ png: gds
 	$(PYTHON_EXE) layout/render.py
 
 # ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+.PHONY: model model_benches
+
+MODEL         := build/model/adc_model.vvp
+MODEL_SOURCES := model/adc_model_tb.sv model/adc_model.sv rtl/adc_ctrl.sv
+MODEL_BENCHES := model_agreement model_linearity model_sndr
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $(MODEL_SOURCES)
+
+# the three model benches at one corner: make model_benches CORNER=ss_cold
+model_benches: rtl gds
+	signoff sim $(CONFIG) $(MODEL_BENCHES) --corner $(CORNER) --samples 0 -j 2
+
+# ----------------------------------------------------------------------------
 # Main job: one conversion run at the typical corner
 # ----------------------------------------------------------------------------
 convert: rtl
 	signoff sim $(CONFIG) adc_convert --corner tt
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+.PHONY: logic_bench logic_reset
+
+LOGIC_BENCH := rtl/adc_ctrl.sv model/adc_model.sv tb/adc_ctrl_tb.sv
+LOGIC_RESET := rtl/adc_ctrl.sv tb/adc_ctrl_reset_tb.sv
+
+logic_bench:
+	@bash tb/run.sh adc_ctrl_tb failures $(LOGIC_BENCH)
+
+logic_reset:
+	@bash tb/run.sh adc_ctrl_reset_tb unknown_outputs $(LOGIC_RESET)
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+.PHONY: flow
+
+# controller through the OpenROAD flow into build/flow, with its figures
+flow:
+	@bash flow/run.sh
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -75,3 +117,21 @@ crossings: rtl gds
 
 clean:
 	rm -rf build spec
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+# Typical curves of doc/img from the tt runs of a whole sign-off run. They need
+# matplotlib, which CI neither installs nor runs (pip install matplotlib).
+# Another run, into another folder:
+#   make plots SPEC=/path/to/build/signoff/adc/spec IMAGES=/tmp/plots
+.PHONY: plots
+SPEC   ?= build/signoff/adc/spec
+IMAGES ?= doc/img
+
+plots:
+	$(PYTHON) tools/plot_curves.py ramp     $(SPEC)/ramp_inl/tt        --folder $(IMAGES)
+	$(PYTHON) tools/plot_curves.py wakeup   $(SPEC)/wakeup/tt          --folder $(IMAGES)
+	$(PYTHON) tools/plot_curves.py transfer $(SPEC)/model_linearity/tt --folder $(IMAGES)
+	$(PYTHON) tools/plot_curves.py dnl      $(SPEC)/model_linearity/tt --folder $(IMAGES)
+	$(PYTHON) tools/plot_curves.py spectrum $(SPEC)/model_sndr/tt      --folder $(IMAGES)

@@ -18,7 +18,8 @@ VRST  rst_src  0  {vdd}
 RRST  rst_src  rst_a  1k
 XBRST rst_a  0  0  vdd  vdd  rst  sky130_fd_sc_hd__buf_2
 
-VCLK  clk_src  0  PULSE(0 {vdd} 0 1.5n 1.5n 48.5n 100n)
+* 5 ns source edges, as in the ramp bench, squared by the kit buffer
+VCLK  clk_src  0  PULSE(0 {vdd} 0 5n 5n 45n 100n)
 RCLK  clk_src  clk_a  1k
 XBCLK clk_a  0  0  vdd  vdd  clk  sky130_fd_sc_hd__buf_2
 
@@ -40,12 +41,14 @@ VIN   vin 0 0.5
 
 .control
 save i(vsense) v(pd)
-tran 5n 40u 0 5n
+* The run ends 23 us after the release. In the 494cd27 sign-off run the mean over
+* 23 to 25 us was within 0.0003 % of the mean over 38 to 40 us at every corner.
+tran 5n 25u 0 5n
 wrdata wakeup.txt i(vsense) v(pd)
 
 * settling is found by the post step on clock-period averages
 let final = 0
-meas tran final avg i(vsense) from=38u to=40u
+meas tran final avg i(vsense) from=23u to=25u
 let final_na = final*1e9
 echo "final_na = $&final_na"
 .endc

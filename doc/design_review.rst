@@ -12,7 +12,8 @@ The plan was reviewed before design work from the specification and the plan alo
 reviewers who worked concrete cases at the worst corner without simulation. A second
 reading of the plan followed and added case SR-1. A review of the first cut, with its
 whole sign-off run, added cases CR-1 to CR-5, and the runs at the process and supply
-crossings (``runs/crossings.md``) added case XR-1. The table below lists each fault with its
+crossings (``runs/crossings.md``) added case XR-1. A review of the controller and of the power figure added cases LR-1 to
+LR-3. The table below lists each fault with its
 failing case, its severity, the fix or the reason there is none, and the bench or run that
 covers it.
 
@@ -138,3 +139,26 @@ covers it.
      - The PMOS half is a T-switch, two devices in series with the middle node clamped to
        VSS in hold.
      - project row ``th_droop_low_supply_hot``
+   * - LR-1
+     - ``start`` was taken as a level, so a ``start`` held high for longer than one
+       conversion started a second conversion after the 16-clock track window.
+     - medium
+     - ``start`` is taken on its synchronised rising edge, one conversion for each edge. An
+       edge while waking, converting or inside the track window is ignored.
+     - ``logic_bench`` cases ``start_held`` and ``one_clock_start``
+   * - LR-2
+     - The controller has no power-on reset and sets ``ready`` only in its wake-up state.
+       With PD low while the supplies ramp, the flops start anywhere, and ``ready`` may
+       never rise or rise before the bias and the ramp current have settled.
+     - high
+     - The pin table requires PD high while the supplies ramp and a running clock whenever
+       PD is low. A PD pulse recovers the controller from any state.
+     - ``logic_bench`` case ``recovery_after_garbage``; ``logic_reset``; datasheet section 2
+   * - LR-3
+     - The active-power row judges the analog blocks and the boundary buffers alone,
+       because d_cosim draws no current. The controller's flops draw some 0.04 pJ a cycle
+       each at their clock pins, near 18 uW at 10 MHz before the clock tree.
+     - medium
+     - The flow reports the routed controller's power at 10 MHz, and the datasheet adds
+       it to the active power and shows the sum against the 80 uW limit.
+     - ``logic_flow`` figure ``power_uw``; datasheet section 4

@@ -28,18 +28,19 @@ module adc_ctrl #(
     logic [7:0]  wake_count;
     logic [4:0]  track_count;
     logic [10:0] count;
-    logic [1:0]  start_sync;
+    logic [2:0]  start_sync;
     logic [1:0]  cmp_sync;
 
     wire track_done = (track_count == 5'(TRACK_CYCLES));
+    wire start_edge = start_sync[1] & ~start_sync[2];
 
     // Synchronisers
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
-            start_sync <= 2'b00;
+            start_sync <= 3'b000;
             cmp_sync   <= 2'b00;
         end else begin
-            start_sync <= {start_sync[0], start};
+            start_sync <= {start_sync[1:0], start};
             cmp_sync   <= {cmp_sync[0], cmp};
         end
     end
@@ -70,7 +71,9 @@ module adc_ctrl #(
                 IDLE: begin
                     if (!track_done)
                         track_count <= track_count + 5'd1;
-                    if (start_sync[1] && track_done) begin
+                    // Take the edge, not the level, so that a held start
+                    // converts once. An edge inside the track window is lost.
+                    if (start_edge && track_done) begin
                         track    <= 1'b0;
                         rst_ramp <= 1'b0;
                         count    <= '0;

@@ -314,3 +314,43 @@ minutes on 8 cores. The last two commits differ in documents and in the order of
 `[[bench]]` entries only, so the 6 % between them is the spread of the machine. signoff starts the benches in the order of the rows, so the ramp runs
 come first and `pd_current` runs last. On a machine with 2 cores the same run would take
 about 113 minutes of simulation, near the 120-minute limit of CI.
+
+## 8. Clock source edges in the ramp and wake-up benches
+
+At each corner of a PULSE source ngspice cuts its step to a tenth of the time to the next
+corner, so a 1.5 ns edge costs some ten short steps on each side of the clock. The buffer
+that takes the clock into the ramp generator is a kit cell, which squares a slower edge
+again. The runs below repeat decks of the 494cd27 sign-off run from their own folders with
+signoff's start-up file (`ngbehavior=hsa`, one thread), on the extracted ramp generator,
+with four to six runs sharing the machine. Without that start-up file a mismatch sample
+draws other values, so a sample run repeated by hand must use it. Run a repeats the sign-off
+run exactly (ss_cold sample 11: 984.536 counts, 0.276138 mV).
+
+| Run | Clock source edges | trtol | Iterations (ss_cold sample 11) |
+|-----|--------------------|------:|-------------------------------:|
+| a   | 1.5 ns             |    15 |                         272,365 |
+| d   | 5 ns               |    15 |                         228,025 |
+| h   | 10 ns              |    15 |             212,242 (ss_cold)  |
+| i   | 5 ns               |    20 |              201,347 (ff_hot)  |
+| g   | 5 ns               |    25 |                         197,115 |
+| r   | 1.5 ns             |     7 |              reference only    |
+
+INL in mV, and the high end point in counts, by run:
+
+| Case              | a (sign-off)    | d               | g               | h               | r      |
+|-------------------|-----------------|-----------------|-----------------|-----------------|--------|
+| tt                | 0.2685 / 894.5  | 0.2717 / 893.5  |                 |                 |        |
+| ss_cold           | 0.2645 / 933.5  | 0.2419 / 934.5  | 0.2459 / 934.5  | 0.2703 / 935.6  | 0.2754 / 934.5 |
+| ff_hot            | 0.2368 / 840.5  | 0.2347 / 843.5  | 0.1659 / 841.5  | 0.2122 / 841.6  | 0.2338 / 840.5 |
+| ss_cold sample 4  | 0.2718 / 927.5  | 0.2434 / 927.5  | 0.2708 / 927.5  | 0.2837 / 928.6  |        |
+| ss_cold sample 11 | 0.2761 / 984.5  | 0.2622 / 985.5  | 0.2716 / 985.5  |                 |        |
+| tt sample 30      | 0.3123 / 889.5  | 0.3030 / 890.5  | 0.2839 / 890.5  | 0.2714 / 891.6  |        |
+
+Run d's tt line came from a repeat without the start-up file, which draws no mismatch at a
+nominal corner. A truncation factor of 25 (run g) put ff_hot 0.07 mV under the reference run
+r, more than a tenth of the margin, so it was refused, and 10 ns edges (run h) saved little
+more than 5 ns. The ramp and wake-up benches take run d's setting: 5 ns source edges with
+the truncation factor of 15, for a sixth fewer iterations. Every INL moved by 0.034 mV or
+less (a tenth of the margin is 0.049 mV at the worst sample) and every high end point by one
+count or less in the mismatch samples and three at ff_hot. The wake-up bench with 5 ns edges
+read 8.726 us at ss_cold (8.690 before) and 2.786 us at ff_hot (2.777 before).

@@ -1,0 +1,48 @@
+# Block area estimates
+
+## 1. Method
+
+Only the ramp generator is drawn. Its bounding box is 201.12 um x 369.84 um, or
+74,382 um2 (`ramp_gen.area_um2` in the sign-off run of commit 494cd27). The other four
+blocks are estimated from the devices of their hand-written subcircuits by
+`tools/device_area.py`, which counts each MOS device as w x l times 2 for its source and
+drain diffusion and contacts, each MIM capacitor as w x l, and each res_high_po resistor as
+its width times its length, without the heads. Wire loads written as plain capacitors are
+not counted.
+
+The same sum over `spice/ramp_gen.spice` gives 16,163 um2 of devices, so the drawn block
+is 4.60 times its device area. That ratio holds the 24 dummy MIM units of the C_R array,
+the tap rings, the routing channels and the spines, and it is applied to every undrawn
+block. The run was
+
+```
+python3 tools/device_area.py spice/bias.spice spice/ladder.spice spice/ramp_gen.spice \
+    spice/track_hold.spice spice/comparator.spice --drawn ramp_gen=74382.22
+```
+
+on the netlists of commit bb2cc72, which are those of 494cd27.
+
+## 2. Results
+
+The table below gives the device area by kind and the estimate of each block.
+
+| Block          | MOS (um2) | MIM (um2) | res_high_po (um2) | Devices (um2) | Area (um2) | Basis     |
+|----------------|----------:|----------:|------------------:|--------------:|-----------:|-----------|
+| ramp_gen       |     4,434 |    11,022 |               707 |        16,163 |     74,382 | drawn     |
+| bias           |       500 |         0 |                28 |           528 |      2,431 | estimated |
+| ladder         |        22 |         0 |               341 |           363 |      1,669 | estimated |
+| track_hold     |        15 |     3,968 |                 0 |         3,983 |     18,331 | estimated |
+| comparator     |       648 |         0 |               105 |           753 |      3,468 | estimated |
+| Analog, total  |           |           |                   |        21,790 |    100,281 |           |
+
+The controller's area will come from the flow.
+
+## 3. Accuracy
+
+The estimates are rough. With a MOS factor of 3 in place of 2 the ratio falls to 4.05 and
+the estimates move by -12 % (track_hold) to +30 % (bias), so the choice of factor is not
+critical. The ratio itself is the larger doubt. The track-and-hold is almost all MIM, and
+a C_H array drawn like C_R, whose 7 x 7 array takes 155 um x 158 um for 10,000 um2 of
+active MIM (2.45 times), would need about 9,700 um2 before its switches. Its estimate of
+18,331 um2 is therefore likely high by up to a factor of 2. The ladder and the bias are
+small beside the ramp generator, and their errors hardly move the total.
