@@ -92,13 +92,18 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# SIGNOFF OPEN exits 0 with every miss on the pending list; FAIL and ERROR do not
+# SIGNOFF OPEN exits 0 with every miss on the pending list; FAIL and ERROR do not.
+# signoff shares its jobs among the planted faults, so one job more than the cores
+# gives each of adc.toml's three faults three of them on 8 cores, and the model
+# fault's three corners run at once.
+JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+
 signoff: rtl gds
 	@echo "pending rows:"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    name=$$(basename $$config .toml); \
-	    signoff run $$config 2>&1 | tee build/signoff_$$name.log; \
+	    signoff run -j $(JOBS) $$config 2>&1 | tee build/signoff_$$name.log; \
 	    test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
 

@@ -257,3 +257,19 @@ given for each.
    moved by 2.5 % while it did. With the charge tolerance at its default the same samples
    read 0.26 to 0.30 mV, within 0.011 mV of a run at the default tolerances
    (``runs/ci_time.md``), at about a seventh more CPU time.
+
+2.37 Controller clock tree took a third of the power margin
+   Through the stock flow the controller drew 34.8 uW at 10 MHz, 15.7 uW of it in a
+   clock tree of clkbuf_16 cells, which put the macro's sum with the analog blocks at
+   some 87 uW against 80 uW. The flow now builds the tree from clkbuf_2 cells only, and
+   the estimate is 26.5 uW at tt, for a sum of 79.0 uW. The margin of 1 uW rests on an
+   estimate, and gating the clock of the code register and the counters would widen it.
+
+2.38 Model trip from an ended conversion
+   The model scheduled each comparator trip from a variable shared by every conversion.
+   A trip still pending from an overrange conversion, or from one cut off by power-down,
+   fired inside the next conversion, and the controller testbench read 264 for 0.35 V
+   after a full-scale conversion, against 282. Each release now schedules its trip with
+   its own conversion number, and a trip whose number is not the current one is dropped.
+   A fork in an automatic task did not keep its own copy of the number in Icarus, so none
+   is used.

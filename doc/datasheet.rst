@@ -1,0 +1,755 @@
+.. ===========================================================================
+.. datasheet.rst   datasheet of the ADC10SS macro
+.. ===========================================================================
+
+ADC10SS datasheet
+=================
+
+1. Description
+--------------
+
+ADC10SS is a 10-bit single-slope analog-to-digital converter hard macro for SKY130A. It
+converts one input between 0.1 V and 0.9 V at up to 8 kS/s from a 10 MHz clock and a
+1.2 V reference, and runs from 1.7 V to 1.9 V over 0 C to 70 C. A linear ramp starts at
+the low end point, and the controller counts clock periods until a continuous-time
+comparator sees the ramp cross the held input.
+
+Both end points come from one res_high_po ladder on the reference. The ramp capacitor's
+bottom plate sits on VLOW and its reset switch lies across its two plates, so a reset
+returns no charge to the ladder and the ramp starts at the low end point. A
+switched-capacitor leg clocked at 10 MHz carries about 70 % of the V-to-I current beside
+the res_high_po resistor, so most of the slope follows a ratio of MIM capacitors and the
+clock. The ramp crosses the 0.8 V span in 894.5 counts at tt.
+
+The block diagram below shows the five analog blocks, the controller and the signals
+between them.
+
+::
+
+      VREF 1.2 V                                               VDD
+         |                                                      |
+    +----------+ VSPAN 0.8 V      +-------------------------------------+
+    |  ladder  |----------------->| ramp_gen                            |
+    | res_high |                  |  op-amp -> OA ==== FG -> follower   |
+    |  _po     | VLOW 0.1 V       |  R_VI || switched-C leg (CLK)       |  RAMP
+    |          |----------------->|  8:1 cascoded lvt PMOS mirror      |--------+
+    +----------+                  |  C_R on VLOW, reset switch across   |        |
+         ^ PD                     +-------------------------------------+        |
+    +----------+ IB_RAMP                  ^ RST          ^ CLK                    |
+    |   bias   |------------------------>-+              |               +-------v------+
+    | const-gm |  IB_COMP -------------------------------------------->  |  comparator  |
+    +----------+                                                         | folded lvt   |--+
+                                                                         +-------^------+  |
+     VIN --1k--> track_hold (lvt T-switch gate, 8 pF MIM) ------ HOLD ----------+        |
+                       ^ TRACK                                                             |
+                       |                                                                   |
+      CLK, PD, START -->  adc_ctrl (SystemVerilog) <---- cmp (kit buffer) -----------------+
+                          TRACK, RST (kit buffers), CODE[9:0], EOC, READY
+
+The ramp generator is drawn, and the other four analog blocks are still schematics. The
+controller has been taken through the OpenROAD flow, but no top-level layout joins it to
+the analog blocks yet.
+
+Every row of the specification is met in one whole sign-off run, stretch rows included.
+The controller's power is an estimate from its flow, and it leaves about 1 uW of margin on
+the active power. The areas of the bias, ladder, track-and-hold and comparator are
+estimated from their devices.
+
+2. Pins and operation
+---------------------
+
+2.1 Pins
+~~~~~~~~
+
+The pins of the macro are listed in the table below. Digital pins swing from VSS to VDDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 16 62
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 1.7 V to 1.9 V
+     - Supply of the five analog blocks.
+   * - VDDD
+     - supply
+     - equal to VDD
+     - Supply of the boundary buffers and the controller.
+   * - VSS
+     - ground
+     - 0 V
+     - Ground of every block.
+   * - VREF
+     - input
+     - 1.2 V
+     - Reference. The ladder draws 5.0 uA from it at tt and opens in power-down.
+   * - VIN
+     - input
+     - 0.1 V to 0.9 V
+     - Analog input, tracked on 8 pF while TRACK is high.
+   * - CLK
+     - input
+     - digital
+     - 10 MHz conversion clock. It must run whenever PD is low (section 2.3).
+   * - PD
+     - input
+     - digital
+     - Power-down when high, and the controller's asynchronous reset (section 2.3).
+   * - START
+     - input
+     - digital
+     - Conversion request, taken on its synchronised rising edge (section 2.2).
+   * - D9 to D0
+     - output
+     - digital
+     - Code of the last conversion, held until the next end of conversion. PD clears it
+       to 0.
+   * - EOC
+     - output
+     - digital
+     - End of conversion. It rises with a new code and falls when the next conversion
+       starts.
+   * - READY
+     - output
+     - digital
+     - Wake-up time elapsed. It rises on the 200th rising CLK edge after PD falls and
+       falls when PD rises.
+
+2.2 Conversion
+~~~~~~~~~~~~~~
+
+A conversion is requested by a rising edge of START. START passes three synchroniser
+flip-flops, and the controller acts on the next rising edge after the second of them has
+taken the new level while the third still holds the old one
+(``start_sync[1] & ~start_sync[2]``). On that edge TRACK falls, so the input is held on
+the 8 pF capacitor, and the ramp reset is released. EOC falls and the counter starts at 0.
+
+The comparator output passes two synchroniser flip-flops. On the first rising edge at
+which the synchronised output is high, the count less 2 is written to D9 to D0, EOC rises,
+TRACK rises and the ramp is reset. The code is taken from the level of the synchronised
+output rather than from its edge, so an input at or below the start of the ramp reads 0
+and not full scale. If the comparator never trips, the code is 1023.
+
+The timing is listed in the table below in rising edges of CLK, which are 100 ns apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Interval
+     - Rising CLK edges
+   * - START rising to hold and ramp release
+     - 3, counting the edge that first samples START high
+   * - Release to the first edge that samples the comparator high
+     - code + 1
+   * - Release to EOC rising with D9 to D0 updated
+     - code + 3, or 1026 with code 1023 if the comparator never trips
+   * - EOC rising to the earliest next release (track window)
+     - 17
+   * - PD falling to READY rising
+     - 200
+
+A full-scale conversion therefore takes at most 1029 clock periods (102.9 us) from START,
+or 1046 clock periods (104.6 us) with the track window. This allows 9.56 kS/s against the
+8 kS/s of the specification.
+
+START must stay high through at least one rising edge of CLK, and it must be low at a
+rising edge at least once between two requests. A START edge that arrives while the macro
+wakes up, while a conversion runs or inside the track window is ignored and is not queued.
+A START held high converts once. A START that is already high when PD falls starts nothing
+until it is lowered and raised again. After wake-up, a START that rises once READY is
+high starts the first conversion.
+
+2.3 Power-on and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The controller has no power-on reset, and its flip-flops can start in any state. PD must
+therefore be high while the supplies ramp. CLK must run whenever PD is low, because the
+controller counts the wake-up time in clocks and the ramp generator's switched-capacitor
+leg stops with the clock, and the slope of the ramp with it.
+
+PD can be asserted at any time, and a PD pulse returns the controller to its wake-up state
+from any state. A conversion in progress is abandoned. EOC, READY and D9 to D0 are cleared,
+the track-and-hold tracks the input and the ramp is held in reset. The bias, the ladder,
+the ramp generator and the comparator are powered down.
+
+The falling edge of PD is not synchronised, so PD must fall away from the rising edge of
+CLK. The flow times it as an input that changes 20 ns after the rising edge.
+
+3. Electrical characteristics
+-----------------------------
+
+The analog corners are listed in the table below. Every corner has VREF at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 20 35
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - res_high_po and MIM
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.7 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.9 V
+     - 70 C
+     - low
+
+The PDK has no Liberty view of the standard cells at 1.7 V, 0 C or 70 C. The controller's
+flow therefore times it at the nearest views outside the macro's range, slow (ss, 1.60 V,
+100 C) and fast (ff, 1.95 V, -40 C), with a 5 % derate and 0.25 ns of clock uncertainty.
+Its power estimate uses the typical view (tt, 1.80 V, 25 C).
+
+The source of each figure is one of the following.
+
+* Extracted ramp generator: the testbench holds the ramp generator extracted from its
+  layout by Magic (capacitance only) and every other block as its schematic.
+* Schematic: every block in the testbench is simulated from its schematic with estimated
+  wire loads.
+* Model: the real-number model of section 7, whose parameters come from block runs with
+  the extracted ramp generator at the same corner.
+* Logic: the controller's own Icarus testbenches.
+* Flow: the controller's OpenROAD flow.
+
+Every figure below comes from the whole sign-off run that CI made on a clean clone of
+commit bb1192b on 2026-12-25, which ended in SIGNOFF PASS.
+
+The specification's rows are listed in the table below with the worst figure over tt,
+ss_cold and ff_hot, or over the 40 samples of each corner for the mismatch rows. Stretch
+rows gate nothing, and rows marked as reported have no limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 12 16 10
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+     - Source
+     - Run
+   * - Ramp INL against a best-fit line over 0.1 to 0.9 V
+     - at most 0.8 mV
+     - 0.272 mV
+     - tt
+     - extracted ramp generator
+     - bb1192b
+   * - Count at which the ramp crosses the high end point
+     - at most 1023
+     - 934.5
+     - ss_cold
+     - extracted ramp generator
+     - bb1192b
+   * - Ramp INL, every sample of a 40-run mismatch set
+     - at most 0.8 mV
+     - 0.323 mV
+     - ff_hot, sample 26
+     - extracted ramp generator
+     - bb1192b
+   * - High end point count, every sample of a 40-run mismatch set
+     - at most 1023
+     - 985.5
+     - ss_cold, sample 11
+     - extracted ramp generator
+     - bb1192b
+   * - Power-down release to ramp current within 0.1 % of final
+     - at most 20 us
+     - 8.73 us
+     - ss_cold
+     - extracted ramp generator
+     - bb1192b
+   * - Phase margin of the V-to-I converter loop
+     - at least 60 deg
+     - 87.5 deg
+     - ff_hot
+     - extracted ramp generator
+     - bb1192b
+   * - Supply ramp to bias current within 1 % of final
+     - at most 20 us
+     - 2.97 us
+     - ss_cold
+     - schematic
+     - bb1192b
+   * - Held input change over one conversion, in nominal counts
+     - at most 0.5
+     - 0.0123
+     - ff_hot
+     - schematic
+     - bb1192b
+   * - Highest input at which the comparator trips within one count
+     - at least 0.9 V
+     - 1.0 V, the highest level tested
+     - every corner
+     - schematic
+     - bb1192b
+   * - Comparator input noise, 1 kHz to 10 MHz, at its trip point
+     - at most 0.25 mV
+     - 0.146 mV
+     - ff_hot
+     - schematic
+     - bb1192b
+   * - Codes for 50, 100 and 150 mV against the nominal-slope codes
+     - at most 8
+     - 1
+     - tt
+     - extracted ramp generator
+     - bb1192b
+   * - Difference of the two code steps, scaled by the measured slope
+     - at most 3
+     - 0.995
+     - tt
+     - extracted ramp generator
+     - bb1192b
+   * - Active power with the reference current
+     - at most 80 uW
+     - 52.5 uW
+     - tt
+     - extracted ramp generator
+     - bb1192b
+   * - Power-down current of the analog blocks
+     - at most 200 nA
+     - 0.528 nA
+     - ff_hot
+     - extracted ramp generator
+     - bb1192b
+   * - Model codes against whole-circuit codes
+     - at most 2
+     - 1
+     - tt and ss_cold
+     - model and whole circuit
+     - bb1192b
+   * - Model DNL at the worst corner (stretch)
+     - at most 0.5
+     - 0.344
+     - ss_cold
+     - model
+     - bb1192b
+   * - Model missing codes at the worst corner (stretch)
+     - at most 0
+     - 0
+     - every corner
+     - model
+     - bb1192b
+   * - Model SNDR, 100 Hz full-span sine at 4 kS/s, comparator noise included (stretch)
+     - at least 56 dB
+     - 58.6 dB
+     - ff_hot
+     - model
+     - bb1192b
+   * - Failures of the self-checking controller bench
+     - at most 0
+     - 0
+     - no analog corner
+     - logic
+     - bb1192b
+   * - Unknown outputs after reset
+     - at most 0
+     - 0
+     - no analog corner
+     - logic
+     - bb1192b
+   * - Worst setup slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - 77.3 ns
+     - no analog corner
+     - flow
+     - bb1192b
+   * - Worst hold slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - 0.201 ns
+     - no analog corner
+     - flow
+     - bb1192b
+   * - Violations after detailed routing
+     - at most 0
+     - 0
+     - no analog corner
+     - flow
+     - bb1192b
+   * - Gain error, untrimmed (reported)
+     - no limit
+     - -5.36 to 4.46 %
+     - every corner
+     - extracted ramp generator
+     - bb1192b
+   * - Offset at the low end point, untrimmed (reported)
+     - no limit
+     - -0.5 to 0
+     - every corner
+     - extracted ramp generator
+     - bb1192b
+   * - Ramp generator area (reported)
+     - no limit
+     - 74,382 um2
+     - layout
+     - drawn layout
+     - bb1192b
+
+The model's codes and the circuit's are listed in the table below for each corner of the
+agreement bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 14
+
+   * - Corner
+     - Circuit (150, 200, 250 mV)
+     - Model (150, 200, 250 mV)
+     - code_error
+   * - tt
+     - 56, 112, 169
+     - 56, 112, 168
+     - 1
+   * - ss_cold
+     - 58, 117, 175
+     - 58, 117, 176
+     - 1
+   * - ff_hot
+     - 53, 106, 159
+     - 53, 106, 159
+     - 0
+
+The model's DNL is 0.248, 0.344 and 0.172 LSB and its SNDR 59.5, 60.6 and 58.6 dB at tt,
+ss_cold and ff_hot. The DNL is resolved to an eighth of an LSB, the step of the input
+sweep. The controller's testbench and reset test run once with no analog corner, and the
+testbench runs the model with its tt defaults and no comparator noise.
+
+The project's own rows, which hold figures that no row of the specification judges, are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 12 16 10
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+     - Source
+     - Run
+   * - Lowest input at which the comparator trips within one count
+     - at most 0.1 V
+     - 0 V, the lowest level tested
+     - every corner
+     - schematic
+     - bb1192b
+   * - Held input change over one conversion at 1.7 V and 70 C, in nominal counts
+     - at most 0.5
+     - 0.0101
+     - ff, 1.7 V, 70 C
+     - schematic
+     - bb1192b
+   * - Error of a 0.1 V to 0.9 V step after the 16-clock track window, in nominal counts
+     - at most 0.5
+     - 0.0513
+     - ss_cold
+     - schematic
+     - bb1192b
+   * - Code of an input at the low end point, which must not read full scale
+     - at most 8
+     - 0
+     - every corner
+     - extracted ramp generator
+     - bb1192b
+   * - Second ramp start against the first, after an overrange ramp and the shortest reset window, in counts
+     - at most 0.25
+     - 0.000309
+     - ss_cold
+     - extracted ramp generator
+     - bb1192b
+   * - Highest ramp voltage after power-down is entered from an overrange conversion, below the lowest supply
+     - at most 1.7 V
+     - 1.22 V
+     - ss_cold
+     - extracted ramp generator
+     - bb1192b
+
+4. Power
+--------
+
+The power of each block at tt is listed in the table below. The analog blocks, the
+reference and the boundary buffers were measured together over four conversions by the
+testbench ``runs/power/adc_power.sp``, which repeats ``adc_convert`` with a 0 V sense
+source in each supply branch (``runs/power.md``). It ran on netlists identical to those
+of commit 494cd27, with the ramp generator extracted from its layout and the other blocks
+as schematics. Their total equals the active power of the bb1192b sign-off run. The
+controller's power comes from the flow in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 22 22
+
+   * - Block
+     - Power (uW)
+     - Basis
+     - Run
+   * - Bias, two 1 uA branches and two 1 uA outputs
+     - 7.16
+     - measured, schematic
+     - ``runs/power``, tt
+   * - Ramp generator
+     - 20.10
+     - measured, extracted
+     - ``runs/power``, tt
+   * - Track-and-hold
+     - 0.007
+     - measured, schematic
+     - ``runs/power``, tt
+   * - Comparator
+     - 17.18
+     - measured, schematic
+     - ``runs/power``, tt
+   * - Reference, 5.00 uA into the ladder
+     - 6.00
+     - measured, schematic
+     - ``runs/power``, tt
+   * - Boundary buffers, of which 2.01 uW in the clock buffer
+     - 2.05
+     - measured, kit cells
+     - ``runs/power``, tt
+   * - Analog blocks, reference and buffers
+     - 52.50
+     - measured
+     - ``runs/power``, tt
+   * - Controller, routed, clkbuf_2 clock tree
+     - 26.52
+     - estimated, flow
+     - bb1192b, typical view
+   * - Total
+     - 79.02
+     - estimated
+     -
+   * - Limit of the specification
+     - 80
+     -
+     -
+
+The sum of the measured branches agrees with ``adc_convert``'s 52.50 uW at tt in the
+494cd27 and bb1192b runs to 0.0002 %. The active-power row of section 3 judges the analog blocks, the
+reference and the boundary buffers only, because the controller runs in d_cosim, which
+draws no current. With the controller the total is about 79.0 uW against the limit of
+80 uW. This leaves about 1 uW of margin, and that margin rests on an estimate.
+
+The controller's figure is OpenSTA's power of the routed controller at 10 MHz, with its
+extracted parasitics, at the typical view, with every data input toggling in 10 % of the
+clock cycles. Of its 26.5 uW the flip-flops draw 18.4 uW, the clock tree 7.5 uW and the
+rest of the logic 0.6 uW. The tree is built of sky130_fd_sc_hd__clkbuf_2 cells
+(``CTS_BUF_LIST`` in ``flow/config.mk``). The flow's stock clkbuf_16 tree gave about
+34.8 uW for the controller, which would have put the total at about 87.3 uW, over the
+limit.
+
+In power-down the analog blocks and the reference draw 0.53 nA at ff_hot. The
+controller's leakage is not part of that row. OpenSTA gives 0.046 uW of leakage at the
+typical view, about 26 nA, and its leakage at ff_hot has not been estimated.
+
+5. Area
+-------
+
+The area of each block is listed in the table below. The undrawn analog blocks are
+estimated by ``tools/device_area.py`` from the devices of their schematics (MOS w x l
+doubled for diffusion and contacts, MIM w x l, res_high_po body), scaled by 4.60, the
+ratio of the drawn ramp generator to its own device area (``runs/area.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 18 32
+
+   * - Block
+     - Area (um2)
+     - Basis
+     - Source
+   * - Ramp generator, 201.12 um x 369.84 um
+     - 74,382
+     - drawn
+     - layout, run bb1192b
+   * - Bias
+     - 2,431
+     - estimated
+     - device area
+   * - Ladder
+     - 1,669
+     - estimated
+     - device area
+   * - Track-and-hold
+     - 18,331
+     - estimated
+     - device area, likely high by up to 2 times
+   * - Comparator
+     - 3,468
+     - estimated
+     - device area
+   * - Controller core, 75.44 um x 73.44 um
+     - 5,540
+     - placed and routed
+     - flow, run bb1192b
+   * - Blocks together
+     - about 105,800
+     - estimated
+     -
+
+The track-and-hold is almost all MIM, which packs closer than the ramp generator's mix of
+devices, dummies and routing. A C_H array drawn like C_R would take about 9,700 um2 before
+its switches. The controller's core is placed at 40 % utilisation, and the flow adds a
+2 um margin around it. The sum holds no top-level routing, because the macro has no
+top-level layout yet.
+
+6. Typical curves
+-----------------
+
+The curves below were plotted by ``tools/plot_curves.py`` (``make plots``) from the tt
+runs of the sign-off run named in section 3. Each plot's title names the bench and the
+conditions of its run.
+
+.. figure:: img/ramp_deviation_tt.png
+
+   Ramp deviation from its best-fit line at tt, from ``ramp_inl`` on the extracted ramp
+   generator. The pale trace is the 10 ns grid on which the INL is taken, and the dark
+   trace its mean over each clock period. The dashed lines are the 0.8 mV limit.
+
+.. figure:: img/wakeup_current_tt.png
+
+   Ramp current after PD falls at tt, averaged over each clock period, from ``wakeup`` on
+   the extracted ramp generator with the schematic bias. The green band is 0.1 % of the
+   final current, and the dashed line marks the settling time. The peak at release is
+   clipped.
+
+.. figure:: img/model_transfer_tt.png
+
+   Transfer curve of the real-number model at tt, from ``model_linearity``. The input
+   rises in steps of an eighth of a nominal count, one conversion a step, without
+   comparator noise.
+
+.. figure:: img/model_dnl_tt.png
+
+   DNL of each inner code of the real-number model at tt, from the same run. A missing
+   code would show as -1 LSB. The dashed lines are the 0.5 LSB limit.
+
+.. figure:: img/model_spectrum_tt.png
+
+   Spectrum of the real-number model's codes for a 100 Hz full-span sine sampled at
+   4 kS/s at tt, from ``model_sndr``, relative to the signal. Comparator noise is
+   included.
+
+.. figure:: img/ramp_gen_layout.png
+
+   Layout of the ramp generator (``make png``), 201.12 um x 369.84 um.
+
+7. Real-number model
+--------------------
+
+The real-number model (``model/adc_model.sv``) serves the chip's simulations. It holds
+the controller ``rtl/adc_ctrl.sv`` itself and replaces the five analog blocks by the
+equations below, in which t_R is the ramp release, t_H the hold edge, t_PD the fall of PD
+and n a draw from a unit normal distribution, taken once a conversion.
+
+::
+
+   t_0      = max(t_R, t_PD + wake_us)
+   line(t)  = vlow_v + start_v + slope_v_per_us * (t - t_0)       for t > t_0
+   ramp(t)  = line(t) + inl(line(t))
+   held(t)  = vin(t_H) + pedestal_v + droop_v_per_us * (t - t_H)
+   trip     : ramp(t) - held(t) >= offset_v + noise_v * n
+   cmp      = trip, delayed by delay_ns
+
+Before t_0 the line rests at vlow_v + start_v. The INL profile inl() is interpolated
+linearly and held at its end values outside its table. While the ramp is in reset the
+comparator output is high for an input below the start of the ramp, so such an input
+reads 0 as it does on the circuit.
+
+The parameters are listed in the table below with the figure that sets each of them.
+Every model bench first runs two block testbenches at its own corner in the same run, and
+``tools/model_params.py`` reads the parameters from them. The ramp testbench holds the
+extracted ramp generator, the schematic bias, ladder, track-and-hold and comparator and
+the kit's buffers. It releases PD at 1 us and the hold and ramp together at 14 us, on a
+rising clock edge. The comparator testbench holds the schematic comparator and bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Parameter
+     - Unit
+     - Set by
+   * - vlow_v
+     - V
+     - VLOW 20 ns before the ramp release.
+   * - start_v
+     - V
+     - The ramp's best-fit line at the release, less vlow_v.
+   * - slope_v_per_us
+     - V/us
+     - Slope of the least-squares line through the ramp's mean over each clock period.
+   * - wake_us
+     - us
+     - PD falling to the ramp current within 1 % of its value before the release,
+       averaged over each clock period. The ramp testbench's tolerances leave about
+       0.1 % of integration noise on the current, so the 0.1 % band of the specification
+       is judged by ``wakeup`` alone.
+   * - pedestal_v
+     - V
+     - Held value 20 ns after the hold edge, less the input 20 ns before it.
+   * - droop_v_per_us
+     - V/us
+     - Change of the held value from 20 ns after the hold edge until the ramp comes
+       within 0.1 V of it, where the comparator's input pair starts to draw charge.
+   * - offset_v
+     - V
+     - DC input at which the comparator's first stage balances, less its other input
+       (``.dc``).
+   * - delay_ns
+     - ns
+     - Time at which the buffered comparator output crosses half its high level, less
+       the time at which the ramp meets the held value, less offset_v over the slope.
+   * - noise_v
+     - V rms
+     - Comparator input noise from 1 kHz to 10 MHz at its trip point (``.noise``).
+   * - seed
+     -
+     - Seed of the noise draws, fixed at 1.
+   * - INL profile
+     - V
+     - Deviation of the ramp's mean over each clock period from the best-fit line, at
+       the line's level.
+
+For the DNL and SNDR benches the ramp testbench holds 0.5 V, fits the ramp from 0.1 V to
+0.9 V and runs to 110 us. The agreement bench compares codes of inputs below 0.26 V, so
+its ramp testbench fits the ramp from 0.1 V to 0.4 V and stops at 55 us, once the ramp has
+passed 0.4 V. It holds 0.3 V, nearer those inputs. It then runs ``adc_convert`` on the circuit at the same corner and
+the model on the same PD, START and VIN waveforms, and compares the codes of the three
+inputs 50, 100 and 150 mV above the low end point.
+
+The DNL bench converts inputs from 0.1 V to 0.9 V in steps of an eighth of a nominal
+count (0.8 V / 896), so each code width is known to an eighth of a count. The comparator
+noise is set to zero, because one draw a conversion would scatter the code widths. The
+DNL is taken from the number of inputs that give each code. The first and last codes are
+cut short by the ends of the sweep and are left out, and the LSB is the mean width of the
+inner codes.
+
+The SNDR bench converts a 100 Hz sine over the full span at exactly 4 kS/s, 1,280 samples
+or 32 whole periods. The record is coherent and needs no window. The input is set 10 us
+before each START, which is the same as sampling a continuous sine at the hold edges,
+because the model keeps nothing from one conversion to the next. The comparator noise is
+drawn anew for every sample. Every bin but DC and the signal counts against the signal.
+The quantization error repeats with the phase of the sine every 40 samples, so it falls on
+the harmonics of 100 Hz and is counted as distortion.
+
+ngspice's transient analysis is noiseless, so noise_v is an estimate from ``.noise`` at
+the trip point. The model applies it as one static shift of the threshold a conversion.
+The parameters are nominal and carry no mismatch. The offset is read where the first
+stage balances, which in the schematic, with no mismatch, is at equal inputs, so offset_v
+is 0 at every corner and the second stage's share of the trip error shows in delay_ns.

@@ -354,3 +354,28 @@ the truncation factor of 15, for a sixth fewer iterations. Every INL moved by 0.
 less (a tenth of the margin is 0.049 mV at the worst sample) and every high end point by one
 count or less in the mismatch samples and three at ff_hot. The wake-up bench with 5 ns edges
 read 8.726 us at ss_cold (8.690 before) and 2.786 us at ff_hot (2.777 before).
+
+## 9. Whole sign-off run with the model, logic and flow benches
+
+The run below is `bash .ci/run` on a clean clone of commit bb1192b with the shared folder
+beside it, on this 8-core machine, 2026-12-25. Both configurations end in SIGNOFF PASS. The
+seconds by bench are the sums of each run folder's time from deck to last file.
+
+| Bench            | Runs | Seconds | Each (s) |
+|------------------|-----:|--------:|---------:|
+| ramp_inl         |  123 |    9525 |       77 |
+| pd_current       |    3 |     545 |      182 |
+| model_agreement  |    3 |     446 |      149 |
+| model_linearity  |    3 |     321 |      107 |
+| adc_convert      |    3 |     291 |       97 |
+| model_sndr       |    3 |     286 |       95 |
+| wakeup           |    3 |     230 |       77 |
+| logic_flow       |    1 |      83 |       83 |
+| the rest         |   26 |      75 |          |
+
+The run took 1810 s of wall time and 203 CPU-minutes of user time (1.2 of system time). The
+specification's benches took 1500 s with all eight cores busy, the planted faults 294 s and
+`signoff/ramp_gen.toml` about 20 s. signoff gives each planted fault its share of the jobs,
+8 // 3 = 2, so the model fault's three runs of `model_agreement` (about 147 s each) ran in
+two waves. `make signoff` now asks signoff for one job more than the cores, which gives each
+fault three on this machine.
