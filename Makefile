@@ -93,19 +93,24 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # SIGNOFF OPEN exits 0 with every miss on the pending list; FAIL and ERROR do not.
-# signoff shares its jobs among the planted faults, so one job more than the cores
-# gives each of adc.toml's three faults three of them on 8 cores, and the model
-# fault's three corners run at once.
-JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+# The configurations run side by side, because the short ramp_gen.toml would
+# otherwise wait for the planted faults of adc.toml, which leave most cores idle.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl gds
 	@echo "pending rows:"; cat signoff/pending
-	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
+	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run -j $(JOBS) $$config 2>&1 | tee build/signoff_$$name.log; \
-	    test $${PIPESTATUS[0]} -eq 0 || exit 1; \
-	done
+	    (signoff run $$config > build/signoff_$$name.log 2>&1; \
+	     echo $$? > build/signoff_$$name.status) & \
+	done; wait
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/signoff_$$name.log; \
+	    test "$$(cat build/signoff_$$name.status)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ramp_inl CORNER=tt
 CORNER ?= tt

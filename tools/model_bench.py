@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from model_params import FULL_RUN, ROOT, SHORT_RUN, extract, figures, run_ngspice
+from model_params import FULL_RUN, ROOT, SHORT_RUN, extract, figures, finish_ngspice, start_ngspice
 from waveform import MeasureError, main_guard, report
 
 MODEL_SOURCES = ["model/adc_model_tb.sv", "model/adc_model.sv", "rtl/adc_ctrl.sv"]
@@ -237,14 +237,20 @@ def whole_circuit_deck(path, text, header, netlist):
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-def agreement(folder, header, netlist, image):
+def start_whole_circuit(folder, header, netlist):
     if not os.path.isfile(COSIM):
         raise MeasureError(f"{COSIM} is missing, run make rtl")
     with open(CONVERT_DECK) as handle:
         text = handle.read()
     deck = os.path.join(folder, "adc_convert.sp")
     whole_circuit_deck(deck, text, header, netlist)
-    log = run_ngspice(deck, folder)
+    return start_ngspice(deck, folder)
+
+
+def agreement(folder, image, whole_circuit):
+    with open(CONVERT_DECK) as handle:
+        text = handle.read()
+    log = finish_ngspice(whole_circuit)
     circuit = figures(log, COMPARED_CODES)
     try:
         circuit.update(figures(log, CONVERT_CODES[len(COMPARED_CODES):]))
@@ -325,11 +331,24 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("agreement", "linearity", "sndr"):
         raise MeasureError("usage: model_bench.py agreement|linearity|sndr")
     folder, header, netlist = signoff_paths()
-    parameters = extract(folder, header, netlist, SHORT_RUN if sys.argv[1] == "agreement" else FULL_RUN)
-    image = compile_model(folder)
+
+    # The whole circuit runs beside the block decks, because the agreement
+    # bench takes as long as the longer of the two.
     if sys.argv[1] == "agreement":
-        result = agreement(folder, header, netlist, image)
-    elif sys.argv[1] == "linearity":
+        whole_circuit = start_whole_circuit(folder, header, netlist)
+        try:
+            parameters = extract(folder, header, netlist, SHORT_RUN)
+            result = agreement(folder, compile_model(folder), whole_circuit)
+        finally:
+            if whole_circuit.poll() is None:
+                whole_circuit.kill()
+                whole_circuit.wait()
+        report({**parameters, **result})
+        return
+
+    parameters = extract(folder, header, netlist, FULL_RUN)
+    image = compile_model(folder)
+    if sys.argv[1] == "linearity":
         result = linearity(folder, image)
     else:
         result = sndr(folder, image)

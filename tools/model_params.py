@@ -60,19 +60,32 @@ def write_deck(body, path, header, netlist, params):
         handle.write("\n".join(lines[1:]) + "\n")
 
 
-def run_ngspice(deck, folder):
-    """Run a deck in batch mode in folder and return its standard output."""
+def start_ngspice(deck, folder):
+    """Start a deck in batch mode in folder, and return the running process."""
     name = os.path.splitext(os.path.basename(deck))[0]
     with open(os.path.join(folder, name + ".log"), "w") as log, \
             open(os.path.join(folder, name + ".err"), "w") as err:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=err)
-    with open(os.path.join(folder, name + ".log")) as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=err)
+    process.deck = deck
+    process.log = os.path.join(folder, name + ".log")
+    return process
+
+
+def finish_ngspice(process):
+    """Wait for a started deck and return its standard output."""
+    returncode = process.wait()
+    with open(process.log) as handle:
         text = handle.read()
-    if result.returncode != 0:
-        raise MeasureError(f"{deck}: ngspice exited with {result.returncode}")
+    if returncode != 0:
+        raise MeasureError(f"{process.deck}: ngspice exited with {returncode}")
     if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise MeasureError(f"{deck}: ngspice reported an error")
+        raise MeasureError(f"{process.deck}: ngspice reported an error")
     return text
+
+
+def run_ngspice(deck, folder):
+    """Run a deck in batch mode in folder and return its standard output."""
+    return finish_ngspice(start_ngspice(deck, folder))
 
 
 def figures(text, names):

@@ -119,10 +119,10 @@ channel below each row and, where it spans rows, one met3 spine on the left.
 
 The run of commit bb1192b took 203 CPU-minutes of user time against 220, and 10 s more
 than its 30 minutes of wall time, because signoff gave each of the three planted faults two
-of the eight jobs, and the model fault's three corners ran in two waves. `make signoff` now
-gives signoff one job more than the cores. The 123 ramp runs took 77 s each on average
-(`runs/ci_time.md`). On a machine with 2 cores the run would take about 105 minutes, inside
-the 120-minute limit of CI.
+of the eight jobs, and the model fault's three corners ran in two waves. The agreement bench
+now runs its whole circuit beside its block runs, and the two configurations run side by
+side (`runs/ci_time.md`). The 123 ramp runs took 77 s each on average. On a machine with 2
+cores the whole run would take about 105 minutes, inside the 120-minute limit of CI.
 
 ## 3 Use
 

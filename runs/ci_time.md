@@ -377,5 +377,19 @@ The run took 1810 s of wall time and 203 CPU-minutes of user time (1.2 of system
 specification's benches took 1500 s with all eight cores busy, the planted faults 294 s and
 `signoff/ramp_gen.toml` about 20 s. signoff gives each planted fault its share of the jobs,
 8 // 3 = 2, so the model fault's three runs of `model_agreement` (about 147 s each) ran in
-two waves. `make signoff` now asks signoff for one job more than the cores, which gives each
-fault three on this machine.
+two waves.
+
+The run of commit 4b3e22e asked signoff for one job more than the cores, nine, which gave
+each fault three. The table of figures was the same as in the run of bb1192b, value for
+value. The faults took 154 s, but the specification's benches took 1614 s, and the run took
+1786 s of wall time and 217 CPU-minutes of user time, 14 more than with eight jobs. Nine
+runs sharing eight cores cost about 7 % more CPU time each, so the ninth job was dropped.
+Three changes took its place:
+
+- The agreement bench starts its whole-circuit run beside its block runs, so that it takes
+  as long as the longer of the two. At tt it read the same codes in 104 s of wall time
+  instead of about 150 s, with 152 CPU-seconds.
+- `make signoff` runs the two configurations side by side, so that `ramp_gen.toml` runs
+  while `adc.toml` is busy, and prints their logs in turn when both have ended.
+- Each NumPy post step runs on one thread (`OPENBLAS_NUM_THREADS=1` in `.ci/run`). Before,
+  `ramp_fit.py` took 1.0 s of user time in 0.39 s of wall time.
