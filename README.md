@@ -121,8 +121,10 @@ The run of commit bb1192b took 203 CPU-minutes of user time against 220, and 10 
 than its 30 minutes of wall time, because signoff gave each of the three planted faults two
 of the eight jobs, and the model fault's three corners ran in two waves. The agreement bench
 now runs its whole circuit beside its block runs, and the two configurations run side by
-side (`runs/ci_time.md`). The 123 ramp runs took 77 s each on average. On a machine with 2
-cores the whole run would take about 105 minutes, inside the 120-minute limit of CI.
+side (`runs/ci_time.md`). With these changes the run of commit 014bbe6 gave the same table,
+value for value, and both configurations ended in SIGNOFF PASS in 29 min 13 s on 8 cores
+and 206 CPU-minutes of user time. The 123 ramp runs took 77 s each on average. On a machine
+with 2 cores the whole run would take about 105 minutes, inside the 120-minute limit of CI.
 
 ## 3 Use
 

@@ -393,3 +393,9 @@ Three changes took its place:
   while `adc.toml` is busy, and prints their logs in turn when both have ended.
 - Each NumPy post step runs on one thread (`OPENBLAS_NUM_THREADS=1` in `.ci/run`). Before,
   `ramp_fit.py` took 1.0 s of user time in 0.39 s of wall time.
+
+The run of commit 014bbe6, with these three changes and eight jobs, gave the same table and
+the same values as the run of bb1192b, and both configurations ended in SIGNOFF PASS. The
+specification's benches took 1543 s and the planted faults 202 s, and the whole run took
+1753 s of wall time and 206 CPU-minutes of user time (1.3 of system time), against 30
+minutes and 220 CPU-minutes.
