@@ -10,7 +10,7 @@ import subprocess
 import numpy as np
 
 from noise_integral import rms_noise
-from ramp_fit import ramp_inl_mv, running_integral
+from ramp_fit import grid_line, ramp_inl_mv
 from settle import period_average, settle_time
 from waveform import MeasureError, falling_edge, read_wrdata
 
@@ -131,12 +131,7 @@ def ramp_line(time, ramp, release, low=LOW_V, high=HIGH_V, period=CLOCK_S):
     stop = crossing(time, ramp, high, start)
     if stop - start < 10 * period:
         raise MeasureError("the span lasts under ten clock periods")
-    edges = np.arange(start, stop, period)
-    centres = 0.5 * (edges[:-1] + edges[1:])
-    means = np.diff(running_integral(time, ramp, edges)) / period
-    slope, offset = np.polyfit(centres, means, 1)
-    if slope <= 0:
-        raise MeasureError("the fitted ramp does not rise")
+    centres, means, slope, offset = grid_line(time, ramp, start, stop, period)
     levels = slope * centres + offset
     return float(slope), float(slope * release + offset), levels, means - levels
 

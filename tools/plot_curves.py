@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from ramp_fit import GRID_S, HIGH_V, LOW_V, ramp_inl_mv, running_integral  # noqa: E402
+from ramp_fit import GRID_S, HIGH_V, LOW_V, ramp_deviation  # noqa: E402
 from settle import BAND, CLOCK_S, FINAL_S, period_average, settle_time  # noqa: E402
 from waveform import MeasureError, falling_edge, read_wrdata  # noqa: E402
 
@@ -27,37 +27,6 @@ DPI = 100
 INL_LIMIT_MV = 0.8
 WAKEUP_LIMIT_US = 20
 DNL_LIMIT_LSB = 0.5
-
-
-# ----------------------------------------------------------------------------
-# Curves
-# ----------------------------------------------------------------------------
-def ramp_deviation(time, ramp, release, low=LOW_V, high=HIGH_V, grid=GRID_S):
-    """Ramp level and its distance from the least-squares line, on the INL grid.
-
-    ramp_inl_mv checks the record first. The span and the grid are chosen as
-    there, and the largest distance must equal its INL.
-    """
-    inl_mv = ramp_inl_mv(time, ramp, release, low, high, grid)
-
-    begin = int(np.searchsorted(time, release))
-    if ramp[begin] >= low:
-        start, first = time[begin], begin
-    else:
-        first = begin + np.nonzero(ramp[begin:] >= low)[0][0]
-        start = np.interp(low, ramp[first - 1:first + 1], time[first - 1:first + 1])
-    last = first + np.nonzero(ramp[first:] >= high)[0][0]
-    stop = np.interp(high, ramp[last - 1:last + 1], time[last - 1:last + 1])
-
-    edges = np.arange(start, stop, grid)
-    uniform = 0.5 * (edges[:-1] + edges[1:])
-    values = np.diff(running_integral(time, ramp, edges)) / grid
-    slope, offset = np.polyfit(uniform, values, 1)
-    line = slope * uniform + offset
-    deviation_mv = 1e3 * (values - line)
-    if not np.isclose(np.max(np.abs(deviation_mv)), inl_mv, rtol=1e-9, atol=0):
-        raise MeasureError("the plotted deviation does not match ramp_inl_mv")
-    return line, deviation_mv, inl_mv
 
 
 # ----------------------------------------------------------------------------
@@ -163,7 +132,9 @@ def save(plt, figure, path):
 
 def plot_ramp(folder, path):
     time, (ramp, reset) = read_wrdata(os.path.join(folder, "ramp.txt"), 2)
-    line, deviation_mv, inl_mv = ramp_deviation(time, ramp, falling_edge(time, reset))
+    line, deviation = ramp_deviation(time, ramp, falling_edge(time, reset))
+    deviation_mv = 1e3 * deviation
+    inl_mv = float(np.max(np.abs(deviation_mv)))
 
     # A 100 ns mean beside the 10 ns grid of the fit shows the bow under the clock ripple
     per_clock = int(round(CLOCK_S / GRID_S))

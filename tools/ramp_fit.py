@@ -25,8 +25,23 @@ def running_integral(time, value, points):
     return cumulative[index] + partial
 
 
-def ramp_inl_mv(time, ramp, release=None, low=LOW_V, high=HIGH_V, grid=GRID_S):
-    """Largest distance of the ramp from its least-squares line, in mV.
+def grid_line(time, ramp, start, stop, grid):
+    """Least-squares line through the ramp's means over a uniform grid.
+
+    Returns the grid's interval centres, the means there, and the line's
+    slope and offset.
+    """
+    edges = np.arange(start, stop, grid)
+    centres = 0.5 * (edges[:-1] + edges[1:])
+    means = np.diff(running_integral(time, ramp, edges)) / grid
+    slope, offset = np.polyfit(centres, means, 1)
+    if slope <= 0:
+        raise MeasureError("the fitted ramp does not rise")
+    return centres, means, slope, offset
+
+
+def ramp_deviation(time, ramp, release=None, low=LOW_V, high=HIGH_V, grid=GRID_S):
+    """The ramp's least-squares line and its distance from it, in V, on the grid.
 
     The fit takes the first rising pass from low to high after the release
     (or from the start of the record). The ramp is taken as its mean over each
@@ -59,13 +74,14 @@ def ramp_inl_mv(time, ramp, release=None, low=LOW_V, high=HIGH_V, grid=GRID_S):
     if np.any(np.diff(ramp[first:last + 1]) < -1e-3):
         raise MeasureError("the ramp falls by more than 1 mV within the span")
 
-    edges = np.arange(start, stop, grid)
-    uniform = 0.5 * (edges[:-1] + edges[1:])
-    values = np.diff(running_integral(time, ramp, edges)) / grid
-    slope, offset = np.polyfit(uniform, values, 1)
-    if slope <= 0:
-        raise MeasureError("the fitted ramp does not rise")
-    deviation = values - (slope * uniform + offset)
+    centres, means, slope, offset = grid_line(time, ramp, start, stop, grid)
+    line = slope * centres + offset
+    return line, means - line
+
+
+def ramp_inl_mv(time, ramp, release=None, low=LOW_V, high=HIGH_V, grid=GRID_S):
+    """Largest distance of the ramp from its least-squares line, in mV."""
+    _, deviation = ramp_deviation(time, ramp, release, low, high, grid)
     return 1e3 * float(np.max(np.abs(deviation)))
 
 
