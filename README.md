@@ -123,7 +123,8 @@ of the eight jobs, and the model fault's three corners ran in two waves. The agr
 now runs its whole circuit beside its block runs, and the two configurations run side by
 side (`runs/ci_time.md`). With these changes the run of commit 014bbe6 gave the same table,
 value for value, and both configurations ended in SIGNOFF PASS in 29 min 13 s on 8 cores
-and 206 CPU-minutes of user time. The 123 ramp runs took 77 s each on average. On a machine
+and 206 CPU-minutes of user time, and the run of commit 66a8cab did the same in 28 min 28 s
+and 201 CPU-minutes. The 123 ramp runs took 77 s each on average. On a machine
 with 2 cores the whole run would take about 105 minutes, inside the 120-minute limit of CI.
 
 ## 3 Use

@@ -399,3 +399,7 @@ the same values as the run of bb1192b, and both configurations ended in SIGNOFF 
 specification's benches took 1543 s and the planted faults 202 s, and the whole run took
 1753 s of wall time and 206 CPU-minutes of user time (1.3 of system time), against 30
 minutes and 220 CPU-minutes.
+
+The run of commit 66a8cab, in which the three copies of the ramp's grid fit became one
+(`tools/ramp_fit.py`), gave the same table and values again, with both configurations in
+SIGNOFF PASS, in 1708 s of wall time and 201 CPU-minutes of user time.
