@@ -3,10 +3,8 @@
 # ============================================================================
 import math
 import os
-import shutil
 import subprocess
 import sys
-import threading
 
 import numpy as np
 import pytest
@@ -15,8 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from model_bench import code_density, convert_events, quiet_parameters, read_codes, sndr_db  # noqa: E402
-from model_params import (RAMP_SIGNALS, figures, hold_figures, locked, ramp_line,  # noqa: E402
-                          ramp_parameters, run_key, shared_runs, wake_time, write_deck)
+from model_params import (RAMP_SIGNALS, figures, hold_figures, ramp_line,  # noqa: E402
+                          ramp_parameters, run_ngspice, wake_time, write_deck)
 from waveform import MeasureError  # noqa: E402
 
 CONVERT_DECK = os.path.join(ROOT, "benches", "adc_convert.sp")
@@ -215,116 +213,20 @@ def test_figures_read_and_missing_fails():
         figures("code_150mv = nan?\n", ["code_150mv"])
 
 
-# ----------------------------------------------------------------------------
-# Block runs shared by the model benches
-# ----------------------------------------------------------------------------
-TINY_DECKS = {
-    "comparator_params.sp": "tiny comparator\nV1 a 0 {level}\nR1 a 0 1k\n.control\nop\n"
-                            "echo \"offset_v = {level}\"\nwrdata comparator_noise.txt v(a)\n.endc\n.end\n",
-    "ramp_params.sp": "tiny ramp\nV1 a 0 {level}\nR1 a 0 1k\n.control\nop\n"
-                      "wrdata ramp_params.txt v(a)\n.endc\n.end\n",
-}
-
-BROKEN_RAMP = "broken ramp\nX1 a 0 nosuch\n.control\nop\nwrdata ramp_params.txt v(a)\n.endc\n.end\n"
+def test_block_deck_runs_in_its_own_folder(tmp_path):
+    deck = tmp_path / "comparator_params.sp"
+    deck.write_text("tiny comparator\nV1 a 0 0.25\nR1 a 0 1k\n.control\nop\n"
+                    "echo \"offset_v = $&v(a)\"\n.endc\n.end\n")
+    log = run_ngspice(str(deck), str(tmp_path))
+    assert figures(log, ["offset_v"]) == {"offset_v": pytest.approx(0.25)}
+    assert (tmp_path / "comparator_params.log").is_file()
 
 
-def tiny_decks(folder, level="0.5"):
-    folder.mkdir(exist_ok=True)
-    for name, text in TINY_DECKS.items():
-        (folder / name).write_text(text.replace("{level}", level))
-    return [str(folder / name) for name in TINY_DECKS]
-
-
-def key_inputs(tmp_path, netlist_text="R9 x 0 1k\n", header_text=".param vdd=1.8\n"):
-    body = tmp_path / "body.sp"
-    body.write_text("title\nR1 a 0 1k\n.end\n")
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text(header_text)
-    netlist.write_text(netlist_text)
-    return [str(body)], str(header), str(netlist)
-
-
-def test_key_ignores_the_netlist_comment_only(tmp_path):
-    base = run_key(*key_inputs(tmp_path), {"vheld": 0.5})
-    assert run_key(*key_inputs(tmp_path, "* The cells of bench model_sndr\nR9 x 0 1k\n"), {"vheld": 0.5}) == base
-    assert run_key(*key_inputs(tmp_path, "R9 x 0 2k\n"), {"vheld": 0.5}) != base
-    assert run_key(*key_inputs(tmp_path, header_text=".param vdd=1.7\n"), {"vheld": 0.5}) != base
-    assert run_key(*key_inputs(tmp_path), {"vheld": 0.3}) != base
-
-
-def test_key_of_a_header_naming_a_missing_file_fails(tmp_path):
-    inputs = key_inputs(tmp_path, header_text=f".include {tmp_path / 'none.spice'}\n")
+def test_block_deck_with_a_missing_cell_fails(tmp_path):
+    deck = tmp_path / "ramp_params.sp"
+    deck.write_text("broken ramp\nX1 a 0 nosuch\n.control\nop\n.endc\n.end\n")
     with pytest.raises(MeasureError):
-        run_key(*inputs, {})
-
-
-def test_second_bench_takes_the_first_run(tmp_path):
-    runs = tmp_path / "runs"
-    first = tiny_decks(tmp_path / "first", "0.25")
-    assert shared_runs(str(tmp_path / "first"), first, "k", str(runs)) == str(tmp_path / "first")
-
-    # decks that would print another offset prove that the second bench ran none
-    second = tiny_decks(tmp_path / "second", "0.75")
-    assert shared_runs(str(tmp_path / "second"), second, "k", str(runs)) == str(tmp_path / "first")
-    log = (tmp_path / "second" / "comparator_params.log").read_text()
-    assert figures(log, ["offset_v"]) == {"offset_v": 0.25}
-    assert (tmp_path / "second" / "ramp_params.txt").is_file()
-
-    third = tiny_decks(tmp_path / "third", "0.75")
-    shared_runs(str(tmp_path / "third"), third, "other", str(runs))
-    assert figures((tmp_path / "third" / "comparator_params.log").read_text(), ["offset_v"]) == {"offset_v": 0.75}
-
-
-def test_failed_run_is_not_shared(tmp_path):
-    runs = tmp_path / "runs"
-    broken = tiny_decks(tmp_path / "broken")
-    (tmp_path / "broken" / "ramp_params.sp").write_text(BROKEN_RAMP)
-    with pytest.raises(MeasureError):
-        shared_runs(str(tmp_path / "broken"), broken, "k", str(runs))
-    assert not (runs / "k").exists()
-
-    # the next bench runs the decks itself, and fails on its own broken run
-    again = tiny_decks(tmp_path / "again")
-    (tmp_path / "again" / "ramp_params.sp").write_text(BROKEN_RAMP)
-    with pytest.raises(MeasureError):
-        shared_runs(str(tmp_path / "again"), again, "k", str(runs))
-    assert (tmp_path / "again" / "comparator_params.log").is_file()
-
-
-def test_run_that_writes_no_record_is_not_shared(tmp_path):
-    runs = tmp_path / "runs"
-    silent = tiny_decks(tmp_path / "silent")
-    (tmp_path / "silent" / "ramp_params.sp").write_text("silent ramp\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
-    with pytest.raises(MeasureError):
-        shared_runs(str(tmp_path / "silent"), silent, "k", str(runs))
-    assert not (runs / "k").exists()
-
-
-def test_waiting_bench_takes_the_run_finished_under_the_lock(tmp_path):
-    runs = tmp_path / "runs"
-    runs.mkdir()
-    writer = tiny_decks(tmp_path / "writer", "0.25")
-    reader = tiny_decks(tmp_path / "reader", "0.75")
-    taken = []
-    with locked(str(runs / "k.lock")):
-        thread = threading.Thread(
-            target=lambda: taken.append(shared_runs(str(tmp_path / "reader"), reader, "k", str(runs))))
-        thread.start()
-        thread.join(0.5)
-        assert thread.is_alive()
-        for deck in writer:
-            subprocess.run(["ngspice", "-b", deck], cwd=tmp_path / "writer", check=True,
-                           stdout=open(deck.replace(".sp", ".log"), "w"))
-        part = runs / "k.part"
-        part.mkdir()
-        for name in ("comparator_params.log", "comparator_noise.txt", "ramp_params.log", "ramp_params.txt"):
-            shutil.copy(tmp_path / "writer" / name, part / name)
-        (part / "source.txt").write_text(str(tmp_path / "writer") + "\n")
-        part.rename(runs / "k")
-    thread.join(30)
-    assert taken == [str(tmp_path / "writer")]
-    log = (tmp_path / "reader" / "comparator_params.log").read_text()
-    assert figures(log, ["offset_v"]) == {"offset_v": 0.25}
+        run_ngspice(str(deck), str(tmp_path))
 
 
 # ----------------------------------------------------------------------------

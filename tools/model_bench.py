@@ -333,8 +333,7 @@ def main():
     folder, header, netlist = signoff_paths()
 
     # The whole circuit runs beside the block decks, because the agreement
-    # bench takes as long as the longer of the two. The block decks of a corner
-    # run once for the three model benches (tools/model_params.py).
+    # bench takes as long as the longer of the two.
     if sys.argv[1] == "agreement":
         whole_circuit = start_whole_circuit(folder, header, netlist)
         try:

@@ -3,12 +3,8 @@
 # ============================================================================
 """Runs the model's two block decks at the signoff corner and writes its parameters."""
 
-import contextlib
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 
 import numpy as np
@@ -41,10 +37,6 @@ NOISE_SEED = 1
 WAKE_BAND = 1e-2
 
 RAMP_SIGNALS = ["ramp", "rst", "vlow", "hold", "vin", "trk", "cmp_b", "pd", "current"]
-
-# shared block runs
-RUNS = os.path.join(ROOT, "build", "model_runs")
-RUN_FILES = ["comparator_params.log", "comparator_noise.txt", "ramp_params.log", "ramp_params.txt"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -108,135 +100,6 @@ def figures(text, names):
     if missing:
         raise MeasureError("not printed: " + ", ".join(missing))
     return found
-
-
-# ----------------------------------------------------------------------------
-# Shared block runs
-# ----------------------------------------------------------------------------
-def spice_text(path):
-    """Text of a SPICE file without its comment lines.
-
-    signoff heads each bench's netlist with a comment naming the bench, which
-    must not split the key.
-    """
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    return "\n".join(line for line in lines if not line.lstrip().startswith("*"))
-
-
-def kit_files(header):
-    """Size and time of each file that the header includes."""
-    stamps = []
-    for line in spice_text(header).splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() in (".include", ".lib"):
-            path = fields[1].strip("'\"")
-            try:
-                status = os.stat(path)
-            except OSError:
-                raise MeasureError(f"{header}: cannot read {path}") from None
-            stamps.append(f"{path} {status.st_size} {status.st_mtime_ns}")
-    return "\n".join(stamps)
-
-
-def ngspice_setup():
-    """Version of ngspice and the start-up file that it reads."""
-    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasureError("ngspice -v failed")
-    folder = os.environ.get("SPICE_USERINIT_DIR") or os.path.expanduser("~")
-    init = ""
-    if os.path.isfile(os.path.join(folder, ".spiceinit")):
-        with open(os.path.join(folder, ".spiceinit")) as handle:
-            init = handle.read().replace(ROOT, "$ROOT")
-    return result.stdout + init
-
-
-def digest(parts):
-    hasher = hashlib.sha256()
-    for part in parts:
-        hasher.update((part if isinstance(part, bytes) else part.encode()) + b"\0")
-    return hasher.hexdigest()
-
-
-def run_key(bodies, header, netlist, params):
-    """Hash of everything that the block runs depend on."""
-    parts = []
-    for body in bodies:
-        with open(body) as handle:
-            parts.append(handle.read())
-    return digest(parts + [spice_text(header), kit_files(header), spice_text(netlist),
-                           repr(sorted(params.items())), ngspice_setup()])
-
-
-@contextlib.contextmanager
-def locked(path):
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "a") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        try:
-            yield
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
-
-
-def place(source, target):
-    if os.path.lexists(target):
-        os.remove(target)
-    try:
-        os.link(source, target)
-    except OSError:
-        shutil.copyfile(source, target)
-
-
-def publish(folder, entry, names=RUN_FILES):
-    """Copy a finished run's outputs into the shared entry, in one rename."""
-    part = f"{entry}.part{os.getpid()}"
-    shutil.rmtree(part, ignore_errors=True)
-    os.makedirs(part)
-    for name in names:
-        if not os.path.isfile(os.path.join(folder, name)):
-            shutil.rmtree(part)
-            raise MeasureError(f"{folder}: the run wrote no {name}")
-        place(os.path.join(folder, name), os.path.join(part, name))
-    with open(os.path.join(part, "source.txt"), "w") as handle:
-        handle.write(folder + "\n")
-    try:
-        os.rename(part, entry)
-    except OSError:
-        # another bench published the same run first
-        shutil.rmtree(part)
-
-
-def take(entry, folder, names=RUN_FILES):
-    """Link a shared run's outputs into folder and return where it was made."""
-    for name in names:
-        if not os.path.isfile(os.path.join(entry, name)):
-            raise MeasureError(f"{entry}: no {name}")
-        place(os.path.join(entry, name), os.path.join(folder, name))
-    with open(os.path.join(entry, "source.txt")) as handle:
-        source = handle.read().strip()
-    with open(os.path.join(folder, "shared_run.txt"), "a") as handle:
-        handle.write(f"{', '.join(names)} taken from {entry}, made in {source}\n")
-    return source
-
-
-def shared_runs(folder, decks, key, runs=RUNS):
-    """Run decks in folder, or take the outputs of a finished run of the same key.
-
-    The first bench of a corner runs the decks under the key's lock, and the
-    others wait on the lock. Outputs are published only after every deck has
-    run without error, so a bench that finds none runs the decks itself and
-    fails on its own run. Returns the folder the outputs came from.
-    """
-    entry = os.path.join(runs, key)
-    with locked(entry + ".lock"):
-        if not os.path.isdir(entry):
-            for deck in decks:
-                run_ngspice(deck, folder)
-            publish(folder, entry)
-            return folder
-    return take(entry, folder)
 
 
 # ----------------------------------------------------------------------------
@@ -352,7 +215,7 @@ def write_inl(path, levels, deviation, source):
             handle.write(f"{level:.7f} {error:.4e}\n")
 
 
-def extract(folder, header, netlist, runs=RUNS):
+def extract(folder, header, netlist):
     """Run both decks in folder, write model_params.txt and model_inl.txt there.
 
     Returns the figures to print.
@@ -363,11 +226,8 @@ def extract(folder, header, netlist, runs=RUNS):
     write_deck(RAMP_DECK, ramp_deck, header, netlist, params)
     write_deck(COMPARATOR_DECK, comparator_deck, header, netlist, params)
 
-    key = run_key([RAMP_DECK, COMPARATOR_DECK], header, netlist, params)
-    shared_runs(folder, [comparator_deck, ramp_deck], key, runs)
-
-    with open(os.path.join(folder, "comparator_params.log")) as handle:
-        offset = figures(handle.read(), ["offset_v"])["offset_v"]
+    offset = figures(run_ngspice(comparator_deck, folder), ["offset_v"])["offset_v"]
+    run_ngspice(ramp_deck, folder)
     frequency, (density,) = read_wrdata(os.path.join(folder, "comparator_noise.txt"), 1)
     noise = rms_noise(frequency, density)
 
