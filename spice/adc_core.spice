@@ -13,7 +13,9 @@
 * ---------------------------------------------------------------------------
 * Input buffers
 * ---------------------------------------------------------------------------
-XBCLK   CLK   VSS VSS VDDD VDDD clk_b   sky130_fd_sc_hd__buf_2
+* CLK's buffer drives only the controller's clock root and the ramp clock gate
+* input, so it is the smallest one; asleep it is all that switches on VDDD.
+XBCLK   CLK   VSS VSS VDDD VDDD clk_b   sky130_fd_sc_hd__buf_1
 XBPD    PD    VSS VSS VDDD VDDD pd_b    sky130_fd_sc_hd__buf_2
 XBAPD   AUTO_PD VSS VSS VDDD VDDD apd_b sky130_fd_sc_hd__buf_2
 XBSTART START VSS VSS VDDD VDDD start_b sky130_fd_sc_hd__buf_2
@@ -42,11 +44,19 @@ XBTRACK track_l VSS VSS VDDD VDDD track sky130_fd_sc_hd__buf_2
 XBRST   rst_l   VSS VSS VDDD VDDD rst   sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------------------
+* Ramp generator clock, stopped asleep
+* ---------------------------------------------------------------------------
+* The leg's clock is held low while PD_A is high, so its phase generator and
+* wiring stand still asleep. CLK drives the gate's final NAND directly and
+* PD_A the inverted input, so asleep only the CLK input's gates switch.
+XGCLK   pd_a clk_b VSS VSS VDDD VDDD clk_r sky130_fd_sc_hd__and2b_1
+
+* ---------------------------------------------------------------------------
 * Analog blocks
 * ---------------------------------------------------------------------------
 XBIAS  vdd_bias VSS pd_a ib_ramp ib_comp bias
 XLAD   vref_lad VSS pd_a vhigh vspan vlow ladder
-XRAMP  vdd_ramp VSS pd_a ib_ramp vspan vlow rst clk_b ramp oa oa ramp_gen
+XRAMP  vdd_ramp VSS pd_a ib_ramp vspan vlow rst clk_r ramp oa oa ramp_gen
 XTH    vdd_th   VSS VIN track hold track_hold
 XCMP   vdd_cmp  VSS pd_a ib_comp ramp hold cmp comparator
 
@@ -70,7 +80,7 @@ CWIBR   ib_ramp VSS 15f
 CWIBC   ib_comp VSS 15f
 CWRST   rst     VSS 20f
 CWTRK   track   VSS 20f
-CWCLK   clk_b   VSS 20f
+CWCLK   clk_r   VSS 20f
 CWPDA   pd_a    VSS 20f
 
 .ends adc_core
