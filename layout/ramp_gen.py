@@ -35,10 +35,12 @@ MIM_EDGE    = 1.5      # bottom plate past the outer capm
 RES_PITCH   = 1.0
 RES_HEAD    = 2.16
 
-# Spine order, left to right; RAMP and VLOW have their own lines on the far side
-SPINE = ["VDD", "VSS", "xo", "y", "vc", "xd", "S", "top", "OA",
+# Spine order, left to right; RAMP and VLOW have their own lines on the far side.
+# CLK runs outermost, so that no track of an analog net crosses it on the way
+# up to the leg.
+SPINE = ["CLK", "VDD", "VSS", "xo", "y", "vc", "xd", "S", "top", "OA",
          "FG", "n1", "n2", "tail", "IB", "VSPAN", "PD", "pdb", "rstb", "RST",
-         "p1x", "p2x", "p1d", "p2d", "p1", "p2", "clka", "clkb", "CLK"]
+         "p1", "p2"]
 PORTS = ["VDD", "VSS", "PD", "IB", "VSPAN", "VLOW", "RST", "CLK", "RAMP", "OA", "FG"]
 PROBES = ["S", "y", "vc"]
 
@@ -342,6 +344,142 @@ class ResArray:
 
 
 # ----------------------------------------------------------------------------
+# Leg phase generator as one cell: each gate is a poly column shared by its
+# NMOS and PMOS, the nets run on li tracks between the two diffusions, and
+# the drains reach them on met1 straps
+# ----------------------------------------------------------------------------
+SD_WIDTH    = 0.45     # contacted source or drain
+CELL_BREAK  = 0.5      # diffusion gap between gates with no common node
+LI_PITCH    = 0.5
+RISER_PITCH = 0.6
+CELL_EDGE   = 0.4
+
+
+def tap_strip(x0, x1, y, tap):
+    """Horizontal tap with li along it; y is its lower edge."""
+    implant = "nsdm" if tap == "ntap" else "psdm"
+    rect("tap", x0, y, x1, y + TAP_WIDTH)
+    rect(implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP_WIDTH + 0.125)
+    cuts = count(x1 - x0 - 0.24, 0.17, 0.33)
+    offset = (x1 - x0 - (cuts * 0.5 - 0.33)) / 2 + 0.085
+    for k in range(cuts):
+        square("licon", x0 + offset + k * 0.5, y + TAP_WIDTH / 2, 0.17)
+    rect("li", x0, y + TAP_WIDTH / 2 - 0.125, x1, y + TAP_WIDTH / 2 + 0.125)
+    return y + TAP_WIDTH / 2
+
+
+class PhaseCell:
+    """Segments of (NMOS width, PMOS width, columns). A column is a contact
+    (NMOS net, PMOS net), with None for a node left without one, or a gate
+    (net, NMOS length, PMOS length). VDD and VSS are the leftmost exits."""
+
+    def __init__(self, segments, exits):
+        self.segments, self.exits = segments, exits
+        self.wn = max(wn for wn, wp, columns in segments)
+        self.wp = max(wp for wn, wp, columns in segments)
+        self.nets = []
+        for wn, wp, columns in segments:
+            for column in columns:
+                names = column[:1] if len(column) == 3 else column
+                for net in names:
+                    if net and net not in ("VSS", "VDD") and net not in self.nets:
+                        self.nets.append(net)
+        self.riser_x = {net: CELL_EDGE + 0.13 + i * RISER_PITCH for i, net in enumerate(exits)}
+        self.first_x = CELL_EDGE + len(exits) * RISER_PITCH + 0.6
+        span = sum(SD_WIDTH * (len(columns) + 1) / 2 + sum(max(c[1], c[2]) for c in columns[1::2])
+                   for wn, wp, columns in segments) + CELL_BREAK * (len(segments) - 1)
+        self.rail_right = self.first_x + span + 0.3
+        self.width = self.rail_right + 0.18 + 0.3
+        self.n_low = CELL_EDGE + TAP_WIDTH + 0.5
+        self.track_low = self.n_low + self.wn + 0.5
+        self.p_low = self.track_low + (len(self.nets) - 1) * LI_PITCH + 0.5
+        self.p_high = self.p_low + self.wp
+        self.height = self.p_high + 0.5 + TAP_WIDTH + 0.18 + 0.3
+        self.up, self.down = [], list(exits)
+
+    def draw(self, x, y, internal):
+        track = {net: y + self.track_low + i * LI_PITCH for i, net in enumerate(self.nets)}
+        n_low, p_low, p_high = y + self.n_low, y + self.p_low, y + self.p_high
+        low_bar, high_bar = track[self.nets[0]] - 0.3, track[self.nets[-1]] + 0.3
+        reach = {net: [] for net in self.nets}
+        gates, left = [], x + self.first_x
+
+        # rails
+        vss = tap_strip(x + self.riser_x["VSS"] - 0.3, x + self.rail_right, y + CELL_EDGE, "ptap")
+        vdd = tap_strip(x + self.riser_x["VDD"] - 0.3, x + self.rail_right, p_high + 0.5, "ntap")
+        rect("nwell", x + self.riser_x["VDD"] - 0.48, p_low - 0.3,
+             x + self.rail_right + 0.18, p_high + 0.5 + TAP_WIDTH + 0.18)
+
+        # columns
+        for wn, wp, columns in self.segments:
+            cursor = left
+            for column in columns:
+                if len(column) == 3:
+                    net, ln, lp = column
+                    wide = max(ln, lp)
+                    gx = cursor + wide / 2
+                    # The column is one width across the tracks, so that no
+                    # contact pad sits in a notch of the poly.
+                    bar = max(wide, 0.33)
+                    rect("poly", gx - ln / 2, n_low - POLY_OUT, gx + ln / 2, low_bar)
+                    rect("poly", gx - bar / 2, low_bar, gx + bar / 2, high_bar)
+                    rect("poly", gx - lp / 2, high_bar, gx + lp / 2, p_high + POLY_OUT)
+                    square("licon", gx, track[net], 0.17)
+                    reach[net].append(gx)
+                    gates.append(gx)
+                    cursor += wide
+                    continue
+                cx = cursor + SD_WIDTH / 2
+                for net, low, w, rail in ((column[0], n_low, wn, vss), (column[1], p_high - wp, wp, vdd)):
+                    if net is None:
+                        continue
+                    cuts = count(w - 0.12, 0.17, 0.17)
+                    cut_span = cuts * 0.34 - 0.17
+                    start = low + (w - cut_span) / 2
+                    for k in range(cuts):
+                        square("licon", cx, start + 0.085 + k * 0.34, 0.17)
+                    rect("li", cx - 0.085, start - 0.1, cx + 0.085, start + cut_span + 0.1)
+                    if net in ("VSS", "VDD"):
+                        rect("li", cx - 0.085, rail, cx + 0.085, start + cut_span / 2)
+                        continue
+                    vias = count(cut_span, 0.17, 0.19)
+                    via_span = vias * 0.36 - 0.19
+                    via_start = start + (cut_span - via_span) / 2
+                    for k in range(vias):
+                        square("mcon", cx, via_start + 0.085 + k * 0.36, 0.17)
+                    ends = (via_start - 0.06, via_start + via_span + 0.06, track[net])
+                    rect("met1", cx - STUB / 2, min(ends) - 0.16, cx + STUB / 2, max(ends) + 0.16)
+                    reach[net].append(cx)
+                cursor += SD_WIDTH
+            rect("diff", left, n_low, cursor, n_low + wn)
+            rect("diff", left, p_high - wp, cursor, p_high)
+            left = cursor + CELL_BREAK
+        right = left - CELL_BREAK
+        rect("nsdm", x + self.first_x - 0.125, n_low - 0.125, right + 0.125, n_low + self.wn + 0.125)
+        rect("psdm", x + self.first_x - 0.125, p_low - 0.125, right + 0.125, p_high + 0.125)
+        rect("npc", min(gates) - 0.4, track[self.nets[0]] - 0.25, max(gates) + 0.4, track[self.nets[-1]] + 0.25)
+
+        # tracks and exits
+        pins = []
+        for net in self.exits:
+            rx = x + self.riser_x[net]
+            end = {"VSS": vss, "VDD": vdd}.get(net)
+            if end is None:
+                end = track[net]
+                reach[net].append(rx)
+            square("mcon", rx, end, 0.17)
+            rect("met1", rx - STUB / 2, y, rx + STUB / 2, end + 0.16)
+            pins.append((net, rx, y, "down"))
+        for net in self.nets:
+            ty = track[net]
+            rect("li", min(reach[net]) - 0.2, ty - 0.125, max(reach[net]) + 0.2, ty + 0.125)
+            for px in reach[net]:
+                if px not in gates:
+                    square("mcon", px, ty, 0.17)
+        return pins
+
+
+# ----------------------------------------------------------------------------
 # Placement, bottom row first
 # ----------------------------------------------------------------------------
 class Spacer:
@@ -360,18 +498,40 @@ def unit_row(kind, w, l, units):
 MIRROR = ((["VDD", "xd"], "y"), (["VDD", "xo"], "y"))
 CASCODE = ((["xd", "y"], "vc"), (["xo", "RAMP"], "vc"))
 mirror_pitch = 10.0 + 2 * SD_END + ITEM_GAP
-RESET_SHIFT = 24.0
+RESET_SHIFT = 24.9
+
+# Leg phase generator beside its two switches. The delay chains are long only
+# in the devices whose edges end a non-overlap gap.
+CHAIN_L = 1.0
+NOR_P   = 0.42
+
+
+def nor(out, a, b):
+    return (0.42, NOR_P, [(out, "VDD"), (a, 0.15, 0.35), ("VSS", None), (b, 0.15, 0.35), (out, out)])
+
+
+def chain(start, middle, end):
+    return (0.42, 0.42, [(middle, middle), (start, 0.15, CHAIN_L), ("VSS", "VDD"),
+                         (middle, CHAIN_L, 0.35), (end, end)])
+
+
+NAND = (0.84, 0.84, [("clkb", "VDD"), ("CLK", 0.15, 0.35), (None, "clkb"), ("pdb", 0.15, 0.35), ("VSS", "VDD")])
+INVERTER = (0.42, 0.42, [("VSS", "VDD"), ("clkb", 0.15, 0.35), ("clka", "clka")])
+
+PHASES = PhaseCell([
+    chain("p1", "p1x", "p1d"),
+    nor("p1", "clkb", "p2d"),
+    NAND,
+    INVERTER,
+    nor("p2", "clka", "p1d"),
+    chain("p2", "p2x", "p2d"),
+], exits=["VDD", "VSS", "pdb", "CLK", "p2", "p1"])
 
 # Each row: tap type of its devices, unit pitch, devices, and blocks placed to its right.
 # The RSTB inverter sits at the reset switch, its NMOS flipped and its PMOS in the row
 # above, so that RSTB is one short track and the dummies take back XMR's charge in time.
 ROWS = [
     ("n", None, [
-        Mos("n", 0.84, 0.15, ["clkb", "gn1", "VSS"], ["CLK", "pdb"]),
-        Mos("n", 0.42, 0.15, ["clka", "VSS", "p1", "VSS", "p2", "VSS"],
-            ["clkb", "clkb", "p2d", "clka", "p1d"]),
-        Mos("n", 0.42, 2, ["p1x", "VSS", "p1d"], ["p1", "p1x"]),
-        Mos("n", 0.42, 2, ["p2x", "VSS", "p2d"], ["p2", "p2x"]),
         Mos("n", 0.42, 0.5, ["pdb", "VSS", "FG"], ["PD", "PD"]),
         Mos("n", 0.42, 0.5, ["n2", "VSS"], ["PD"]),
         Mos("n", 0.42, 0.5, ["IB", "VSS", "OA"], ["PD", "PD"]),
@@ -383,10 +543,6 @@ ROWS = [
         Mos("n", 0.84, 1, ["RAMP", "RAMP"], ["rstb"]),
     ], [ResArray(), Cap(31, 31, "cz", "OA")]),
     ("p", None, [
-        Mos("p", 0.42, 2, ["p1x", "VDD", "p1d"], ["p1", "p1x"]),
-        Mos("p", 0.42, 2, ["p2x", "VDD", "p2d"], ["p2", "p2x"]),
-        Mos("p", 1.68, 0.35, ["p1", "gp1", "VDD", "gp2", "p2"], ["p2d", "clkb", "clka", "p1d"]),
-        Mos("p", 0.84, 0.35, ["VDD", "clkb", "VDD", "clka"], ["CLK", "pdb", "clkb"]),
         Mos("p", 0.42, 0.5, ["pdb", "VDD"], ["PD"]),
         Mos("p", 0.42, 0.5, ["vc", "VDD"], ["pdb"]),
         Mos("p", 0.42, 0.5, ["n1", "VDD", "y"], ["pdb", "pdb"]),
@@ -411,7 +567,7 @@ ROWS = [
     ("p", mirror_pitch, unit_row("plvt", 4, 5, [CASCODE[0]] * 3), []),
     # leg switches upside down under C_S, so that the top plate node stays short
     ("n", None, [Mos("nlvt", 1, 0.5, ["S", "top"], ["p1"], flip=True),
-                 Mos("n", 0.42, 0.15, ["top", "VSS"], ["p2"], flip=True)], []),
+                 Mos("n", 0.42, 0.15, ["top", "VSS"], ["p2"], flip=True), PHASES], []),
     (None, None, [Cap(7.8, 7.8, "top", "VSS"), CapArray()], []),
 ]
 
@@ -440,7 +596,8 @@ for number, (kind, pitch, items, side) in enumerate(ROWS):
     for net in (below | above) - internal:
         homes.setdefault(net, set()).add(number)
 spine_nets = [net for net in SPINE if len(homes.get(net, ())) > 1 or net in PORTS + PROBES]
-order = {net: i for i, net in enumerate(["RAMP", "VLOW"] + SPINE)}
+# CLK takes the top track of its channel, clear of the analog tracks below
+order = {net: i for i, net in enumerate(["RAMP", "VLOW"] + SPINE[1:] + ["CLK"])}
 X0 = 3.0 + len(spine_nets) * SPINE_PITCH + 3.0
 spine_x = {net: 3.0 + i * SPINE_PITCH for i, net in enumerate(spine_nets)}
 spine_y = {}

@@ -89,28 +89,31 @@ XMG1   clkb  CLK   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=
 XMG2   clkb  pdb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMG3   clkb  CLK   gn1   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMG4   gn1   pdb   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMG5   clka  clkb  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; inverter
+XMG5   clka  clkb  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; inverter, load is one NOR
 XMG6   clka  clkb  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cross-coupled NORs
-XMG7   gp1   clkb  VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94   ; p1 = nor(clkb, p2d)
-XMG8   p1    p2d   gp1   VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMG7   gp1   clkb  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; p1 = nor(clkb, p2d), rises in about 1 ns
+XMG8   p1    p2d   gp1   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMG9   p1    clkb  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMG10  p1    p2d   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMG11  gp2   clka  VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94   ; p2 = nor(clka, p1d)
-XMG12  p2    p1d   gp2   VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMG11  gp2   clka  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; p2 = nor(clka, p1d)
+XMG12  p2    p1d   gp2   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMG13  p2    clka  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMG14  p2    p1d   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * delay chains, set the non-overlap gap
-XMG15  p1x   p1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; long L for a few ns
-XMG16  p1x   p1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMG17  p1d   p1x   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMG18  p1d   p1x   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMG19  p2x   p2    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMG20  p2x   p2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMG21  p2d   p2x   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMG22  p2d   p2x   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Only the devices on the edges that end a gap are long: p1x rising through
+* XMG15 and p1d falling through XMG18 let p2 rise. The others are short, so
+* the chains switch a third of the gate area of four l = 2 um inverters.
+XMG15  p1x   p1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; 1.2 ns gap at ff_hot as drawn
+XMG16  p1x   p1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG17  p1d   p1x   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG18  p1d   p1x   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG19  p2x   p2    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG20  p2x   p2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG21  p2d   p2x   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG22  p2d   p2x   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * leg switches and capacitor
 XMW1   S     p1    top   VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; lvt for on-resistance at 0.8 V
