@@ -498,7 +498,7 @@ def unit_row(kind, w, l, units):
 MIRROR = ((["VDD", "xd"], "y"), (["VDD", "xo"], "y"))
 CASCODE = ((["xd", "y"], "vc"), (["xo", "RAMP"], "vc"))
 mirror_pitch = 10.0 + 2 * SD_END + ITEM_GAP
-RESET_SHIFT = 24.9
+RESET_SHIFT = 21.9
 
 # Leg phase generator beside its two switches. The delay chains are long only
 # in the devices whose edges end a non-overlap gap.
@@ -536,7 +536,7 @@ ROWS = [
         Mos("n", 0.42, 0.5, ["n2", "VSS"], ["PD"]),
         Mos("n", 0.42, 0.5, ["IB", "VSS", "OA"], ["PD", "PD"]),
         Mos("n", 0.42, 1, ["S", "VSS"], ["PD"]),
-        Mos("n", 1, 4, ["vc", "VSS", "IB", "VSS", "tail", "VSS", "OA", "VSS", "OA"], ["IB"] * 8),
+        Mos("n", 1, 4, ["vc", "VSS", "IB", "VSS", "tail", "VSS", "OA", "VSS"], ["IB"] * 7),
         Mos("n", 0.42, 0.5, ["rstb", "VSS"], ["RST"], flip=True),
         Mos("n", 0.84, 1, ["VLOW", "VLOW"], ["rstb"]),
         Mos("n", 1.68, 1, ["VLOW", "RAMP"], ["RST"]),
@@ -547,7 +547,7 @@ ROWS = [
         Mos("p", 0.42, 0.5, ["vc", "VDD"], ["pdb"]),
         Mos("p", 0.42, 0.5, ["n1", "VDD", "y"], ["pdb", "pdb"]),
         Mos("p", 2, 1, ["n1", "VDD", "n2", "VDD", "n1"], ["n1"] * 4),
-        Mos("p", 4, 1, ["OA", "vo", "OA", "vo", "VDD"], ["n2", "n2", "n2", "PD"]),
+        Mos("p", 4, 1, ["vo", "OA", "vo", "VDD"], ["n2", "n2", "PD"]),
         Spacer(RESET_SHIFT),
         Mos("p", 0.42, 0.5, ["VDD", "rstb"], ["RST"]),
     ], []),

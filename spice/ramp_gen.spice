@@ -15,9 +15,8 @@ XMB1   IB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 XMB2   IB    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT1   tail  IB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; tail 1 uA
 XMT2   tail  IB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS1   OA    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; second stage 1.5 uA
+XMS1   OA    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; second stage 1.0 uA
 XMS2   OA    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3   OA    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC1   vc    IB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; cascode bias 0.5 uA
 
 * ------------------------------------------------------------------------
@@ -27,9 +26,8 @@ XMI1   n1    S     tail  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.1
 XMI2   n2    VSPAN tail  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML1   n1    n1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML2   n2    n1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO1   OA    n2    vo    VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 3x load unit, matches 1.5 uA sink
+XMO1   OA    n2    vo    VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 2x load unit, matches 1.0 uA sink
 XMO2   OA    n2    vo    VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO3   OA    n2    vo    VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH    vo    PD    VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; output stage header, long L for leakage
 XRZ    cz    n2    VSS  sky130_fd_pr__res_high_po_0p35 l=200          ; Miller zero against the S pole
 XCC    cz    OA    sky130_fd_pr__cap_mim_m3_1 w=31 l=31              ; 1.94 pF Miller
