@@ -50,6 +50,25 @@ signoff/ramp_gen.toml -j 1 --out build/sim/stage_signoff` passes drc, lvs, pex, 
 `vi_loop` row and the planted fault, and fails only its lock check on
 `signoff/adc_analog.limits.toml`, as the leg record describes.
 
+The whole circuit was run once on this tree at the two corners that bound the rows this
+block moves most, with
+
+```
+signoff sim signoff/adc.toml adc_convert --corner tt --samples 0 --out build/sim/final_convert
+signoff sim signoff/adc.toml pd_current --corner ff_hot --samples 0 --out build/sim/final_pd_current
+```
+
+and the results are given below against the converter's sign-off run of commit 5f27c2a.
+
+| Row            | Corner | 5f27c2a      | This tree    | Limit          |
+|----------------|--------|-------------:|-------------:|----------------|
+| convert_codes  | tt     | 1            | 1            | at most 8      |
+| convert_steps  | tt     | 0.995        | 0.000        | at most 3      |
+| active_power   | tt     | 52.51 uW     | 42.65 uW     | at most 80 uW  |
+| pd_current     | ff_hot | 0.528 nA     | 0.536 nA     | at most 200 nA |
+
+The codes for 150, 200 and 250 mV are 55, 111 and 167.
+
 ## 3. Decision
 
 Every margin holds, so the output stage is kept at 1.0 uA. The ramp generator then draws
