@@ -91,7 +91,7 @@ XMG5   clka  clkb  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=
 XMG6   clka  clkb  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cross-coupled NORs
-XMG7   gp1   clkb  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; p1 = nor(clkb, p2d), rises in about 1 ns
+XMG7   gp1   clkb  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; p1 = nor(clkb, p2d), rises in 1.7 ns
 XMG8   p1    p2d   gp1   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMG9   p1    clkb  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMG10  p1    p2d   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

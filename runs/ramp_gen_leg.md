@@ -23,17 +23,18 @@ every clock edge.
 The delay chains are long only in the two devices whose edges end a gap. When CLK falls,
 p1 falls, p1x rises through XMG15 and p1d falls through XMG18, and only then can p2 rise.
 The mirror image holds for p2. The other chain devices are of minimum length. The NOR
-PMOS and the PMOS of the clka inverter are halved, because each drives a single gate load.
-The schematic changes are listed in the table below.
+PMOS are cut to a quarter of their width and the PMOS of the clka inverter to half, because
+each drives a single gate. p1 and p2 then rise in 1.7 ns (10 to 90 %, extracted, tt). The schematic changes are
+listed in the table below.
 
-| Devices                        | Before (w/l, um)   | After (w/l, um)    |
-|--------------------------------|--------------------|--------------------|
-| XMG15, XMG19 (chain in, PMOS)  | 0.42 / 2           | 0.42 / 1           |
-| XMG16, XMG20 (chain in, NMOS)  | 0.42 / 2           | 0.42 / 0.15        |
-| XMG17, XMG21 (chain out, PMOS) | 0.42 / 2           | 0.42 / 0.35        |
-| XMG18, XMG22 (chain out, NMOS) | 0.42 / 2           | 0.42 / 1           |
-| XMG7, XMG8, XMG11, XMG12 (NOR PMOS) | 1.68 / 0.35   | 0.42 / 0.35        |
-| XMG5 (clka inverter PMOS)      | 0.84 / 0.35        | 0.42 / 0.35        |
+| Devices                             | Before (w/l, um) | After (w/l, um) |
+|-------------------------------------|------------------|-----------------|
+| XMG15, XMG19 (chain in, PMOS)       | 0.42 / 2         | 0.42 / 1        |
+| XMG16, XMG20 (chain in, NMOS)       | 0.42 / 2         | 0.42 / 0.15     |
+| XMG17, XMG21 (chain out, PMOS)      | 0.42 / 2         | 0.42 / 0.35     |
+| XMG18, XMG22 (chain out, NMOS)      | 0.42 / 2         | 0.42 / 1        |
+| XMG7, XMG8, XMG11, XMG12 (NOR PMOS) | 1.68 / 0.35      | 0.42 / 0.35     |
+| XMG5 (clka inverter PMOS)           | 0.84 / 0.35      | 0.42 / 0.35     |
 
 The gate area on the chains falls from 6.72 um2 to 2.10 um2, and the gate area that the phase
 generator's own nets drive, the leg switches aside, from 9.68 um2 to 3.15 um2.
@@ -77,8 +78,10 @@ Magic with capacitance only.
 | after  | schematic | 5.315          | -0.6       | build/sim/leg_after_sch_tt          |
 | after  | extracted | 6.116          | -1.4       | build/sim/leg_after_ext_tt          |
 
-The extracted block draws 5.39 uA less than before, 9.7 uW at 1.8 V. The target of about
-5.5 uA is not reached, and section 7 gives where the remaining 0.6 uA goes.
+The extracted block draws 5.39 uA less than before, 9.7 uW at 1.8 V. This change alone
+does not reach the ramp generator's budget of 5.5 uA (architecture, section 4 Budgets).
+Section 7 gives where the remaining 0.6 uA goes, and the cut of the op-amp's output stage
+(`runs/ramp_gen_output_stage.md`) brings the block to 5.60 uA.
 
 ## 4. Wiring capacitance
 
@@ -182,5 +185,5 @@ ff_hot on the drawn block. The extracted block adds 0.80 uA to the schematic. Th
 nets inside the cell carry 36.4 fF of wiring, which at 1.8 V and 10 MHz is 0.66 uA, and the
 drains of the cell are wider than the schematic's, because every contacted column is
 0.45 um wide and a column takes the width of its longer gate. The rest of the 0.6 uA above
-the target would need a cell with about half this wiring, or delay chains whose long
+the budget would need a cell with about half this wiring, or delay chains whose long
 devices take their gate from a static net rather than from a phase.
