@@ -24,7 +24,7 @@ The delay chains are long only in the two devices whose edges end a gap. When CL
 p1 falls, p1x rises through XMG15 and p1d falls through XMG18, and only then can p2 rise.
 The mirror image holds for p2. The other chain devices are of minimum length. The NOR
 PMOS are cut to a quarter of their width and the PMOS of the clka inverter to half, because
-each drives a single gate. p1 and p2 then rise in 1.7 ns (10 to 90 %, extracted, tt). The schematic changes are
+each drives a single gate, and p1 and p2 then rise in 1.7 ns (section 5). The schematic changes are
 listed in the table below.
 
 | Devices                             | Before (w/l, um) | After (w/l, um) |
@@ -131,6 +131,10 @@ or less.
 | tt      | 1.59     | 10.1           | build/sim/leg_after_ext_tt          |
 | ss_cold | 2.22     | 7.7            | build/sim/leg_after_ext_ss_cold     |
 | ff_hot  | 1.20     | 12.8           | build/sim/leg_after_ext_ff_hot      |
+
+p1 and p2 rise in 1.7 ns and fall in 0.2 ns from 10 to 90 % at tt on the extracted block.
+These times were read from the deck of `build/sim/leg_after_ext_tt`, run again with
+ngspice alone to 2.32 us with the same 50 ps step and p1 and p2 written out.
 
 The two phases are never above 13 mV together, far below the threshold of either switch, so
 the leg never joins S to VSS. Before the change the gap was 12.2 ns on the extracted block
