@@ -14,7 +14,7 @@ XMI2 pdb  PD   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.1
 * --------------------------------------------------------------------------
 * Every device keeps the current density of the 1 uA core, so each output is
 * four core mirror units and follows the core over process and temperature.
-* NMOS units of w=4 l=16 tracked better (0.6 % between corners against 1.7 %)
+* NMOS units of w=4 l=16 tracked better (0.2 % between corners against 0.9 %)
 * but woke in 10.3 us at ss_cold against 7.6 us.
 XM1  vng  vng  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=8   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, quarter W/L
 

@@ -6,10 +6,9 @@
 * --------------------------------------------------------------------------
 * Unit string, 50 kOhm units, 2 uA
 * --------------------------------------------------------------------------
-* The ramp current returns through VLOW's source resistance and moves with the
-* corner, so VLOW drifts against the tap ratio by that product. At 2 uA the
-* drift stays within a count of the 5 uA ladder at every corner, and at
-* 1.25 uA it reached 2 mV at ss_cold.
+* VLOW's source resistance carries the ramp current, which moves with the
+* corner. At 2 uA VLOW stays within 0.9 mV of the 5 uA ladder's at every
+* corner, while at 1.25 uA it was 2.0 mV high at ss_cold.
 XR1  VREF  n1    VSS  sky130_fd_pr__res_high_po_0p69 l=105.05  $ unit
 XR2  n1    n2    VSS  sky130_fd_pr__res_high_po_0p69 l=105.05  $ unit
 XR3  n2    VHIGH VSS  sky130_fd_pr__res_high_po_0p69 l=105.05  $ unit
