@@ -40,7 +40,7 @@ project, that adds only these averages, run through a configuration outside `sig
 includes `signoff/adc.toml` (bench `adc_supply`, `signoff sim CONFIG adc_supply --corner tt
 --samples 0`). The ramp generator is the extracted layout, and the other blocks are
 schematics. The 'before' run used the tree of commit 9c52024 (run folder
-`build/sim/before_supply`), and the 'after' run the tree of commit e755e05
+`build/sim/before_supply`), and the 'after' run the tree of commit 882ddd6
 (`build/sim/after_supply`).
 
 | Block                  | Before (uA) | After (uA) | Before (uW) | After (uW) |
@@ -77,11 +77,11 @@ limit on start_us is 20 us.
 IB_RAMP and IB_COMP are equal in every run. The outputs stay within 0.9 % of the former
 currents at every corner and crossing, and the worst start-up is 4.10 us at ss_cold.
 
-## 4. Wake-up
+## 4. Wake-up and power-down
 
 The wake-up times below come from `wakeup` (extracted ramp generator, `signoff sim
 signoff/adc.toml wakeup --corner tt,ss_cold,ff_hot --samples 0`), in
-`build/sim/before_wakeup` and `build/sim/after_wakeup`. The limit of the specification is 20
+`build/sim/before_wakeup` for commit 9c52024 and `build/sim/after_wakeup` for commit 882ddd6. The limit of the specification is 20
 us, and the design holds it under 12 us.
 
 | Corner  | Before (us) | After (us) |
@@ -92,6 +92,21 @@ us, and the design holds it under 12 us.
 
 The wake-up at tt and ff_hot is 0.8 us and 0.7 us longer, about as much as the bias start-up
 of section 3, and the worst corner, ss_cold, is 1.1 us shorter.
+
+At the five crossings (`signoff sim runs/crossings/crossings.toml wakeup --corner
+ff_hot_1v7,ss_cold_lowrc,ff_hot_highrc,ss_hot_1v7,ff_cold_1v9 --samples 0`,
+`build/sim/after_wakeup_crossings`) the wake-up takes 3.48 us to 5.78 us, the longest at
+ss_cold_lowrc.
+
+The power-down figures below come from `signoff sim signoff/adc.toml pd_current --corner
+tt,ss_cold,ff_hot --samples 0` (extracted ramp generator), in `build/sim/before_pd` for
+commit 9c52024 and `build/sim/after_pd` for commit f708df8. The limits are 200 nA and 1.7 V.
+
+| Corner  | current_na before | current_na after | ramp_peak_v before | ramp_peak_v after |
+|---------|------------------:|-----------------:|-------------------:|------------------:|
+| tt      | 0.099             | 0.207            | 1.203              | 1.199             |
+| ss_cold | 0.089             | 0.315            | 1.221              | 1.199             |
+| ff_hot  | 0.528             | 0.530            | 1.200              | 1.200             |
 
 ## 5. Ladder
 
