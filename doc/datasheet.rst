@@ -199,7 +199,9 @@ the power falls with the sample rate (section 4). Asleep, the controller's ``pd_
 output holds the bias, the ladder, the ramp generator and the comparator in power-down
 through a kit buffer, exactly as PD does, the ramp is held in reset, the track-and-hold
 tracks the input and D9 to D0 keep the last code. READY is high. Only the five flip-flops
-that synchronise START and AUTO_PD are clocked.
+that synchronise START and AUTO_PD are clocked. The ramp generator's clock passes a kit gate
+(``sky130_fd_sc_hd__and2b_1``) whose inverted input is the analog power-down, so it is held
+low asleep and the switched-capacitor leg stands still until the wake-up.
 
 A rising START edge wakes the blocks. The 200-clock wake-up runs, and the conversion
 follows it without a second edge: TRACK falls and the ramp is released on the 200th clock

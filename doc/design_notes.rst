@@ -314,3 +314,58 @@ given for each.
    nothing. The fault now turns off five of the comparator's six tail units and is caught
    by ``comparator_noise``, a gating row whose block run also sets the model's noise
    (``runs/model_fault.md``).
+
+2.43 Phase generator wiring in the row channels
+   The leg's phase generator sat in the two lowest transistor rows, and its nine nets ran
+   through the row channels and the met3 spine, with p1 and p2 climbing some 160 um to the
+   leg switches. Extraction put 276 fF on them, and the ramp generator drew 11.50 uA at tt
+   against 6.20 uA on its schematic. A first compact group of two strip rows with li
+   tracks still carried about 10 fF a net, because its long side risers coupled to each
+   other. The generator is now one cell of shared poly columns beside the leg switches,
+   with its nets on li tracks between the diffusions, 65 fF in all, and the block draws
+   5.60 uA (``runs/ramp_gen_leg.md``).
+
+2.44 Clock edges on the ramp current
+   Once the CLK spine line ran the whole height of the block to the new cell, the channel
+   tracks of y, vc, xd and S crossed it with 0.37 to 0.50 fF each. Every clock edge put a
+   spike on the ramp current, the wake-up at ff_hot read 12.85 us against the 12 us held
+   for the design, and the INL rose to 0.31 mV. CLK is now the outermost spine line and
+   takes the top track of its channel, and the wake-up reads 2.70 us there.
+
+2.45 Non-overlap gap of the shortened delay chains
+   Symmetric delay chains of l = 0.5 um left a gap of 0.4 ns between p1 and p2 at tt on
+   the schematic. Only the device on each edge that ends a gap is long now (l = 1 um), and
+   the others are of minimum length. The gap is 1.2 ns at ff_hot on the extracted block,
+   where both phases never rise together above 13 mV. A gap first read with ``meas`` on the
+   5 ns step of the supply-current run came out negative. It is now read from a separate
+   run with a 50 ps step.
+
+2.46 Layout rule errors after the phase generator moved
+   A gate contact pad just below a change of poly width left a notch (poly.2), so each
+   poly column is drawn at one width across the li tracks. Taking the phase devices out of
+   the two lowest rows shortened them by different amounts, which moved the RSTB
+   inverter's PMOS off its NMOS and broke met1 and via1 spacing in the channel between
+   them. The offset of the reset group was set again for each row width.
+
+2.47 The reference ladder at a quarter of its current
+   At 1.25 uA the ladder's source resistance at VLOW rose from 18 to 64 kOhm, and the ramp
+   current of about 190 nA returns through it. The resistance follows the resistor corner
+   and the ramp current follows the slope, so VLOW moved 2.0 mV against the 5 uA ladder at
+   ss_cold, and codes moved by up to three counts. The ladder runs at 2.0 uA, the lowest
+   current at which the offset and the span move by less than a count at every corner
+   (``runs/bias_ladder_power.md``). The bottom segment is sized for the 190 nA measured
+   through VLOW at tt, because sizing it for the 181 nA of the plan left VLOW 0.47 mV high.
+
+2.48 Bias outputs off their current at a quarter-current core
+   Core NMOS units of w = 1 um, l = 4 um put the outputs 3 to 5.5 % high, with a 2.3 %
+   spread between corners. Units of w = 4 um, l = 16 um tracked within 0.2 %, but their
+   gate area on vng slowed the wake-up to 10.3 us at ss_cold. The units are w = 2 um,
+   l = 8 um with R1 trimmed, within 0.9 % of the former outputs at every corner and
+   crossing, and the wake-up takes 7.6 us at ss_cold.
+
+2.49 Clock buffer asleep
+   With the ramp generator's clock gated, the macro still drew 4.53 uW asleep at tt, over
+   the 4.5 uW aimed for. Of the boundary buffers' 0.33 uW, 0.23 uW was the CLK buffer's own
+   switching, because a buf_2 sized for the ramp generator's clock wiring toggled with no
+   load but the gate's input. The CLK buffer is now a buf_1, and the sleep power is
+   4.37 uW (``runs/power.md``).

@@ -195,10 +195,12 @@ covers it.
      - A clean-clone CI run took 1860 s and 216 CPU-minutes against 1800 s and 220, with
        no room for the auto-mode bench, the power bench or more drawn blocks.
      - medium
-     - Mismatch runs of the ramp bench stop once the ramp has passed the span, the three
-       model benches of a corner share one block run, and the planted model fault is caught
-       by the SNDR bench, which runs no whole circuit. The auto-mode case has a bench of its
-       own that the agreement bench does not repeat. Every case and row is kept.
+     - Mismatch runs of the ramp bench stop once the ramp has passed the span, and every
+       ramp run releases at 3 us. The planted circuit fault that moves the model is caught
+       by the comparator's noise bench, which sets the model's noise and runs no whole
+       circuit. The auto-mode case has a bench of its own that the agreement bench does not
+       repeat. The block run that the model benches shared for a while is gone (TR-9).
+       Every case and row is kept.
      - the time that ``.ci/run`` prints; ``runs/ci_time.md``
    * - TR-7
      - On a fresh clone ``make convert`` stopped at once, because no target had written
@@ -215,3 +217,22 @@ covers it.
      - Every model bench takes its parameters from the 110 us block run over the whole
        span.
      - ``model_agreement``, ``model_linearity`` and ``model_sndr``
+   * - TR-9
+     - The three model benches of a corner shared one block run, kept under
+       ``build/model_runs`` between sign-off runs. Its key stamped only the files that the
+       corner header includes directly, so a changed kit model file would be served an old
+       run, and a second sign-off run in the same tree simulated no block run.
+     - medium
+     - Each model bench runs its own two block decks in its own run folder, and nothing is
+       kept between runs.
+     - the run folders of ``model_agreement``, ``model_linearity`` and ``model_sndr``, each
+       with its own block run logs; ``runs/ci_time.md``, section 11
+   * - TR-10
+     - Asleep in auto power-down mode the CLK buffer still drove the ramp generator's clock
+       pin at 10 MHz, 1.79 uW of the 5.88 uW measured asleep at tt.
+     - medium
+     - A kit ``and2b_1`` at the boundary holds the ramp generator's clock low while the
+       analog power-down is high. The CLK buffer, left with the gate and the controller's
+       clock root as its load, is a ``buf_1``.
+     - ``macro_power`` figure ``sleep_power_uw``; row ``auto_code_change``, whose
+       conversion from sleep starts the leg from a stopped clock; ``runs/power.md``
