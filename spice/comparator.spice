@@ -12,9 +12,12 @@ XM2   PDB  PD   VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.244 as=
 * ==========================================================================
 * Bias input and pmos mirror
 * ==========================================================================
-* unit nfet W/L=1/4, strong inversion for low sink noise
-XM3   IB   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=8    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XM4   VBP  IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=8    ad=0.58  as=0.58  pd=4.58 ps=4.58
+* unit nfet W/L=1/12, strong inversion for low sink noise
+* Three diode units, so every nfet unit below carries a third of IB.
+XM3a  IB   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM3b  IB   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM3c  IB   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM4   VBP  IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
 * unit pfet, wide for tail headroom
 XM5   VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
 
@@ -22,15 +25,15 @@ XM5   VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=
 * Cascode gate, 0.3 V above a cascode replica
 * ==========================================================================
 XM6   VCN  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
-* 300 kOhm puts the sink drains at 0.23 to 0.26 V
-XR1   VCN  VCR  VSS       sky130_fd_pr__res_high_po_0p35 l=300
-* replica of the cascode at its own current
+* 950 um at a third of IB puts the sink drains at 0.23 to 0.26 V
+XR1   VCN  VCR  VSS       sky130_fd_pr__res_high_po_0p35 l=950
+* replica of the cascode, near its current
 XM7   VCR  VCR  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58
 * estimated wire load on the long resistor
-CVC   VCN  VSS  20f
+CVC   VCN  VSS  60f
 
 * ==========================================================================
-* Tail, 6 units, and input pair
+* Tail, 15 units, and input pair
 * ==========================================================================
 XM8a  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
 XM8b  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
@@ -38,6 +41,15 @@ XM8c  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=
 XM8d  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
 XM8e  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
 XM8f  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
+XM8g  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
+XM8h  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
+XM8i  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
+XM8j  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
+XM8k  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
+XM8l  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
+XM8m  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
+XM8n  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
+XM8o  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
 * Weak inversion for gm, 2.8 um2 each against kickback. The wells sit on
 * VDD because the body effect lifts the tail and keeps the pair saturated
 * with 0.1 V inputs at ff_hot.
@@ -45,16 +57,26 @@ XM9   F1   INP  TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32  as=
 XM10  F2   INN  TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32  as=2.32  pd=16.6 ps=16.6
 
 * ==========================================================================
-* Folding sinks, 4 units a side, and cascodes
+* Folding sinks, 9 units a side, and cascodes
 * ==========================================================================
-XM11a F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=8    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XM11b F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=8    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XM11c F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=8    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XM11d F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=8    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XM12a F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=8    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XM12b F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=8    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XM12c F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=8    ad=0.58  as=0.58  pd=4.58 ps=4.58
-XM12d F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=8    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XM11a F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM11b F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM11c F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM11d F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM11e F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM11f F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM11g F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM11h F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM11i F1   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM12a F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM12b F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM12c F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM12d F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM12e F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM12f F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM12g F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM12h F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM12i F2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
 * short cascodes for a fast folding node
 XM13  A    VCN  F1   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58
 XM14  O1   VCN  F2   VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58
@@ -69,9 +91,9 @@ XM16  O1   A    VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=
 * ==========================================================================
 * Gain stage and output inverter
 * ==========================================================================
-* small gate keeps O1 light, trip delay near 140 ns
+* small gate keeps O1 light, trip delay near 170 ns
 XM17  O2   O1   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
-XM18  O2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=8    ad=0.58  as=0.58  pd=4.58 ps=4.58
+XM18  O2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
 * L=0.5 for low leakage with OUT held low
 XM19  OUT  O2   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM20  OUT  O2   VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
