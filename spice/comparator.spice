@@ -25,15 +25,15 @@ XM5   VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=
 * Cascode gate, 0.3 V above a cascode replica
 * ==========================================================================
 XM6   VCN  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
-* 950 um at a third of IB puts the sink drains at 0.23 to 0.26 V
-XR1   VCN  VCR  VSS       sky130_fd_pr__res_high_po_0p35 l=950
+* 1000 um at a third of IB puts the sink drains at 0.23 to 0.26 V
+XR1   VCN  VCR  VSS       sky130_fd_pr__res_high_po_0p35 l=1000
 * replica of the cascode, near its current
 XM7   VCR  VCR  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58
 * estimated wire load on the long resistor
-CVC   VCN  VSS  60f
+CVC   VCN  VSS  67f
 
 * ==========================================================================
-* Tail, 15 units, and input pair
+* Tail, 14 units, and input pair
 * ==========================================================================
 XM8a  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
 XM8b  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
@@ -49,7 +49,6 @@ XM8k  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=
 XM8l  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
 XM8m  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
 XM8n  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
-XM8o  TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
 * Weak inversion for gm, 2.8 um2 each against kickback. The wells sit on
 * VDD because the body effect lifts the tail and keeps the pair saturated
 * with 0.1 V inputs at ff_hot.
@@ -91,9 +90,12 @@ XM16  O1   A    VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=
 * ==========================================================================
 * Gain stage and output inverter
 * ==========================================================================
-* small gate keeps O1 light, trip delay near 170 ns
+* small gate keeps O1 light, trip delay near 160 ns
 XM17  O2   O1   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
-XM18  O2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+* three units, because a slow fall of O2 narrows the first code
+XM18a O2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM18b O2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM18c O2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
 * L=0.5 for low leakage with OUT held low
 XM19  OUT  O2   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM20  OUT  O2   VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
