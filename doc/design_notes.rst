@@ -311,7 +311,7 @@ given for each.
    The planted model fault was first aimed at ``model_sndr`` to save the agreement bench's
    whole-circuit runs, and the sign-off run of commit 51c2c18 ended in SIGNOFF FAIL,
    because that row is a stretch row and a fault on a row that gates nothing judges
-   nothing. The fault now turns off five of the comparator's six tail units and is caught
+   nothing. The fault now turns off most of the comparator's tail units and is caught
    by ``comparator_noise``, a gating row whose block run also sets the model's noise
    (``runs/model_fault.md``).
 
@@ -369,3 +369,25 @@ given for each.
    switching, because a buf_2 sized for the ramp generator's clock wiring toggled with no
    load but the gate's input. The CLK buffer is now a buf_1, and the sleep power is
    4.37 uW (``runs/power.md``).
+
+2.50 Comparator sink noise at a lower current
+   The first cut kept the sink unit at w = 2 um, l = 8 um and ran six of them at half
+   current in place of four at full current. Their transconductance rose, the sinks made
+   67 % of the noise power, and the noise reached 0.190 mV at the ff_hot_highrc crossing
+   against the 0.2 mV held for the design. The nfet unit is now w = 0.67 um, l = 8 um,
+   which keeps the former current density, and the worst crossing reads 0.180 mV
+   (``runs/comparator_power.md``).
+
+2.51 Comparator sink drains with R1 scaled
+   With the VCN branch at a third of IB_COMP, a three times longer R1 left the sink drains
+   11 to 13 mV low, because the cascode replica XM7 runs at a third of IB_COMP while each
+   cascode carries 0.44 to 0.60 uA. R1 is 1000 um long, and the drains sit at 0.219 to
+   0.291 V over the corners, as before.
+
+2.52 Comparator delay narrowed the first code
+   With the gain stage at a third of IB_COMP, O2 fell slowly, and the model's comparator
+   delay reached 182.6 ns at tt. Each 12.5 ns of delay moves the first transition by an
+   eighth of a count, so code 1 narrowed and the model's DNL rose to 0.62 LSB at tt, over
+   its 0.5 LSB stretch row. The gain stage has its full IB_COMP again, paid for with one
+   tail unit, the delay is 156 ns and the DNL 0.37 LSB. The comparator draws 6.64 uA at
+   tt, 0.14 uA over its budget, because the 6.20 uA version would have missed that row.

@@ -1,10 +1,11 @@
-# Planted fault: five of the comparator's tail units off
+# Planted fault: most of the comparator's tail units off
 
 ## 1. Fault
 
-The patch `tests/faults/comparator_tail_off.patch` ties the gates of five of the comparator's
-six tail units (XM8b to XM8f in `spice/comparator.spice`) to VDD instead of VBP, so they are off
-and the tail carries a sixth of its current. The input pair's transconductance falls, and the
+The patch `tests/faults/comparator_tail_off.patch` ties the gates of most of the comparator's
+tail units to VDD instead of VBP, so they are off and the tail carries a fraction of its
+current. It was written for the six-unit tail (five units off, sections 2 and 3) and now turns
+off eleven of the fourteen units of the lower-current comparator (section 4). The input pair's transconductance falls, and the
 comparator's input noise rises far above the specification's 0.25 mV.
 
 A planted fault reruns its row at every corner, so the fault is aimed at `comparator_noise`, a
@@ -44,3 +45,12 @@ The row `comparator_noise` is missed by more than twice its limit at both corner
 is caught. At ff_hot the comparator range bench also stops, because the comparator no longer
 trips at one of its levels. The model's noise rises with the block's, its comparator delay more than doubles, and its SNDR
 falls below the 56 dB of its stretch row.
+
+## 4. The fault on the fourteen-unit tail
+
+The comparator's current was cut to 6.6 uA at tt with a tail of fourteen units of a third of
+IB_COMP each (`runs/comparator_power.md`). The patch now ties eleven of them (XM8d to XM8n) to
+VDD, which leaves about 1 uA in the tail, as the fault on the six-unit tail did. Applied to a
+copy of the tree of commit 500d460 (`/tmp/hcmp/fault2`), `comparator_noise` read 0.501 to
+0.508 mV at tt, ss_cold and ff_hot and 0.421 to 0.607 mV at the five crossings, against 0.149
+to 0.154 mV intact, so the row is missed by twice its limit at every corner.
