@@ -46,3 +46,30 @@ a C_H array drawn like C_R, whose 7 x 7 array takes 155 um x 158 um for 10,000 u
 active MIM (2.45 times), would need about 9,700 um2 before its switches. Its estimate of
 18,331 um2 is therefore likely high by up to a factor of 2. The ladder and the bias are
 small beside the ramp generator, and their errors hardly move the total.
+
+## 4. After the power cut
+
+The power cut redrew the ramp generator's phase generator and removed one unit from its
+op-amp's output stage, so the drawn block is now 193.12 um x 352.50 um, or 68,075 um2
+(`ramp_gen.area_um2` in `signoff run signoff/ramp_gen.toml` on the tree of commit e869b29).
+The bias, ladder and comparator changed their devices. The run was
+
+```
+python3 tools/device_area.py spice/bias.spice spice/ladder.spice spice/ramp_gen.spice \
+    spice/track_hold.spice spice/comparator.spice --drawn ramp_gen=68075
+```
+
+on the netlists of commit 09d092e, which gives a ratio of 4.22 and the estimates below.
+
+| Block          | MOS (um2) | MIM (um2) | res_high_po (um2) | Devices (um2) | Area (um2) | Basis     |
+|----------------|----------:|----------:|------------------:|--------------:|-----------:|-----------|
+| ramp_gen       |     4,405 |    11,022 |               707 |        16,134 |     68,075 | drawn     |
+| bias           |       428 |         0 |               116 |           544 |      2,297 | estimated |
+| ladder         |        10 |         0 |               863 |           873 |      3,682 | estimated |
+| track_hold     |        15 |     3,968 |                 0 |         3,983 |     16,807 | estimated |
+| comparator     |       821 |         0 |               350 |         1,171 |      4,939 | estimated |
+| Analog, total  |           |           |                   |        22,705 |     95,800 |           |
+
+The ladder grew with its longer units and the comparator with its longer R1 and its
+repeated tail and sink units. The ratio fell with the more compact ramp generator, which
+lowers every estimate a little.

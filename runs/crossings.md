@@ -259,3 +259,46 @@ schematic, 2026-12-25, after both changes.
 
 The near miss of section 3.3 is left as it is. The high end point count at ff_hot_highrc
 is met with 57 counts of margin, and the passive crossings cannot be run by a row.
+
+## 6. Rerun after the power cut
+
+The ramp generator's leg and output stage, the bias core, the ladder and the comparator were
+changed to bring the macro's power down (`runs/ramp_gen_leg.md`,
+`runs/ramp_gen_output_stage.md`, `runs/bias_ladder_power.md`, `runs/comparator_power.md`),
+and every testbench of section 1 was run again at the five crossings on 2026-12-26 in two
+runs, as
+
+```
+signoff sim runs/crossings/crossings.toml bias_startup wakeup vi_loop ramp_inl \
+    --corner ff_hot_1v7,ss_cold_lowrc,ff_hot_highrc,ss_hot_1v7,ff_cold_1v9 --samples 0 -j 4 --out /tmp/lead/cross1
+signoff sim runs/crossings/crossings.toml th_droop comparator_range comparator_noise \
+    --corner ff_hot_1v7,ss_cold_lowrc,ff_hot_highrc,ss_hot_1v7,ff_cold_1v9 --samples 0 -j 3 --out /tmp/lead/cross2
+```
+
+The first ran on the tree of commit 72da375, with the new ramp generator, bias and ladder and
+the former comparator, which is only the ramp's load in those testbenches. The second ran on
+the tree of commit 09d092e, with the new comparator. The ramp generator is simulated from its
+extracted layout (Magic, capacitance only) and the other blocks from their schematics. The
+table below gives each figure with its limit, or with the margin held for the design where
+that is tighter.
+
+| Figure                                    | Limit        | ff_hot_1v7 | ss_cold_lowrc | ff_hot_highrc | ss_hot_1v7 | ff_cold_1v9 |
+|-------------------------------------------|--------------|-----------:|--------------:|--------------:|-----------:|------------:|
+| bias_startup.start_us                     | at most 20   |      3.451 |         3.726 |         3.620 |      3.970 |       3.419 |
+| bias_startup.ib_ramp_ua                   |              |      1.254 |         1.169 |         0.908 |      0.977 |       1.082 |
+| wakeup.settle_us                          | at most 12   |      3.478 |         5.568 |         3.505 |      4.136 |       3.440 |
+| vi_loop.phase_margin_deg                  | at least 60  |      83.58 |         84.20 |         95.21 |      93.36 |       86.30 |
+| ramp_inl.inl_mv                           | at most 0.4  |      0.212 |         0.268 |         0.276 |      0.269 |       0.286 |
+| ramp_inl.high_count                       | at most 1023 |     835.05 |        805.09 |        950.04 |     933.07 |      827.06 |
+| ramp_inl.restart_counts                   | at most 0.25 |    0.00019 |       0.00001 |       0.00210 |    0.00210 |     0.00004 |
+| th_droop.droop_counts                     | at most 0.5  |     0.0094 |        0.0052 |        0.0072 |     0.0043 |      0.0085 |
+| th_droop.acquisition_counts               | at most 0.5  |     0      |        0.0084 |        0      |     0.0003 |      0      |
+| comparator_range.top_v                    | at least 0.9 |      1     |         1     |         1     |      1     |       1     |
+| comparator_range.bottom_v                 | at most 0.1  |      0     |         0     |         0     |      0     |       0     |
+| comparator_noise.noise_mv                 | at most 0.2  |      0.157 |         0.125 |         0.180 |      0.165 |       0.135 |
+
+Every figure is met at every crossing. The comparator noise at ff_hot_highrc rose from
+0.170 mV to 0.180 mV with the comparator's lower current, and stays under the 0.2 mV held
+for the design. The bias start-up takes about 1 us longer than before at every crossing,
+because the quarter-current core charges its gates more slowly. The high end point count at
+ff_hot_highrc is 950.04, 73 counts inside the limit.
