@@ -166,8 +166,10 @@ this block, and for INL and wake-up they are tighter than the specification's 0.
 | vi_loop phase margin (deg)       | 60       | 94.5    | 99.7    | 88.4    | 87.5 at ff_hot         |
 
 The sign-off run passes drc, lvs, pex, the `vi_loop` row and the planted fault
-`ramp_gen_ramp_via_open`, which lvs still catches. Its lock check fails on
-`signoff/adc_analog.limits.toml`, a locked file that the project does not hold yet.
+`ramp_gen_ramp_via_open`, which lvs still catches. Its lock check failed on
+`signoff/adc_analog.limits.toml`, because the tree of that run did not hold the copy of that
+locked file yet. With the copy, `signoff run signoff/ramp_gen.toml` on the tree of commit
+e869b29, which also has the output stage cut, ended in SIGNOFF PASS.
 
 Four mismatch samples of `ramp_inl` at ff_hot
 (`signoff sim signoff/adc.toml ramp_inl --corner ff_hot --samples 4 -j 1 --out build/sim/leg_after_inl_mc`)

@@ -47,8 +47,9 @@ The phase margin falls by 3 to 4 degrees and stays at 84.2 degrees or more. The 
 does not lengthen. It is 0.17 to 0.24 us shorter at each corner, so the slew of OA does not
 set it at 1.0 uA. The span at ss_cold is unchanged to 0.01 count. `signoff run
 signoff/ramp_gen.toml -j 1 --out build/sim/stage_signoff` passes drc, lvs, pex, the
-`vi_loop` row and the planted fault, and fails only its lock check on
-`signoff/adc_analog.limits.toml`, as the leg record describes.
+`vi_loop` row and the planted fault, and failed only its lock check, as the leg record
+describes. On the tree of commit e869b29, which holds the copy of that locked file, the same
+configuration ended in SIGNOFF PASS.
 
 The whole circuit was run once on this tree at the two corners that bound the rows this
 block moves most, with
