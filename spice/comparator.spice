@@ -25,7 +25,7 @@ XM5   VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=
 * Cascode gate, 0.3 V above a cascode replica
 * ==========================================================================
 XM6   VCN  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.6 ps=16.6
-* 1000 um at a third of IB puts the sink drains at 0.23 to 0.26 V
+* 1000 um at a third of IB puts the sink drains at 0.22 to 0.29 V over the corners
 XR1   VCN  VCR  VSS       sky130_fd_pr__res_high_po_0p35 l=1000
 * replica of the cascode, near its current
 XM7   VCR  VCR  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58
