@@ -13,8 +13,10 @@ reviewers who worked concrete cases at the worst corner without simulation. A se
 reading of the plan followed and added case SR-1. A review of the first cut, with its
 whole sign-off run, added cases CR-1 to CR-5, and the runs at the process and supply
 crossings (``runs/crossings.md``) added case XR-1. A review of the controller and of the power figure added cases LR-1 to
-LR-3. A review of the signed-off macro and of the second-pass plan added cases TR-1 to TR-8,
-of which TR-1 and TR-6 belong to the analog power work and are not listed yet. The table below lists each fault with its
+LR-3. A review of the signed-off macro and of the second-pass plan added cases TR-1 to TR-8.
+A review of the auto power-down mode and of the top-level plan added cases TR-9, TR-10 and
+RR-1 to RR-5, of which RR-1, RR-2, RR-4 and RR-5 concern the drawn analog top level and are
+not listed yet, because no configuration holds it. The table below lists each fault with its
 failing case, its severity, the fix or the reason there is none, and the bench or run that
 covers it.
 
@@ -163,6 +165,17 @@ covers it.
      - The flow reports the routed controller's power at 10 MHz, and the datasheet adds
        it to the active power and shows the sum against the 80 uW limit.
      - ``logic_flow`` figure ``power_uw``; datasheet section 4
+   * - TR-1
+     - The ramp generator drew 6.20 uA at tt with the reset held and the clock running on
+       its schematic and 11.50 uA extracted. About 270 fF of wiring on the nine nets of the
+       leg's phase generator, routed through the row channels and the spine, took 8.8 uW.
+     - high
+     - The phase generator is one cell of shared poly columns beside the leg switches,
+       wired in li and met1, 65 fF on its nine nets, and only the devices that end a
+       non-overlap gap have long channels. The extracted block draws 6.12 uA, and 5.60 uA
+       with the output stage of RR-3.
+     - ``runs/ramp_gen_leg.md`` (testbench ``runs/power/ramp_supply.sp``, schematic and
+       extracted side by side); ``macro_power``; ``runs/power.md``
    * - TR-2
      - The analog blocks and buffers draw 52.5 uW and the flow estimated the controller at
        26.5 uW with every input toggling in 10 % of cycles, 79.0 uW against 80 uW, and no
@@ -202,6 +215,17 @@ covers it.
        repeat. The block run that the model benches shared for a while is gone (TR-9).
        Every case and row is kept.
      - the time that ``.ci/run`` prints; ``runs/ci_time.md``
+   * - TR-6
+     - Every comparator branch copied IB_COMP, and halving them all would raise the noise
+       to about 0.236 mV at the ff_hot_highrc crossing, against 0.25 mV, and take the sink
+       drains' headroom.
+     - low
+     - IB_COMP feeds three diode units, so the VBP and VCN branches carry a third of it and
+       R1 is longer. The tail is 14 units of a third (4.63 uA at tt), the folding sinks
+       18 units, and the gain stage keeps a full IB_COMP for its delay. The comparator draws 6.64 uA at tt against 9.55 uA, its noise is at most
+       0.154 mV at the corners and 0.180 mV at the crossings.
+     - ``comparator_noise`` at every corner; ``runs/crossings.md``, section 6;
+       ``runs/comparator_power.md``
    * - TR-7
      - On a fresh clone ``make convert`` stopped at once, because no target had written
        the ramp generator's GDS, and ``make sim`` had the same gap.

@@ -41,7 +41,8 @@ The ramp capacitor's bottom plate sits on VLOW and its reset switch lies across 
 plates, so a reset returns no charge to the ladder and the ramp starts exactly at the low
 end point. This charge-neutral ramp reset sets the design apart. A switched-capacitor leg
 clocked at 10 MHz carries most of the V-to-I current beside the res_high_po resistor, so
-most of the slope follows a ratio of MIM capacitors and the clock rather than R x C.
+most of the slope follows a ratio of MIM capacitors and the clock rather than R x C. The
+leg's clock passes a kit gate that holds it low while the analog blocks sleep.
 
 ## 2 Results
 
@@ -197,4 +198,4 @@ The files are laid out as follows.
 | `tests/` | tests of the tools and the model, their input files in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations (`adc.toml`, `ramp_gen.toml`), the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table, the design notes and the pictures |
-| `runs/` | records of design attempts, the crossings, the macro's power and its check on transistors, the controller's power attempts, the area estimate, the planted model fault and the CPU time of the benches |
+| `runs/` | records of design attempts, the crossings, the macro's power and its check on transistors, the power cuts of each analog block with their own testbenches (`runs/power/ramp_supply.sp`, `runs/comparator_supply.sp`), the controller's power attempts, the area estimate, the planted model fault and the CPU time of the benches |
