@@ -515,3 +515,44 @@ the power curves' use of the bench's own auto-mode formula and records, took 160
 time and 193 CPU-minutes of user time, and both configurations ended in SIGNOFF PASS with every
 planted fault caught. `make convert` on a fresh clone of commit 505efa6 printed the codes 56,
 112, 169 and 0.
+
+## 11. The power cut, the model benches' own block runs and the machine's speed
+
+### 11.1 Changes
+
+Each model bench now runs its own two block decks (`model/ramp_params.sp` and
+`model/comparator_params.sp`) in its own run folder, so the three model benches of a corner
+simulate their block runs three times where one shared run served them before. The run
+folders of a model bench at tt on the final tree (`/tmp/lead/models`, 2026-12-26) each hold
+`ramp_params.log` and `comparator_params.log` of their own, and the three benches gave the
+figures of the shared run to every digit (code error 0, DNL 0.24759, SNDR 59.546 dB).
+
+The power cut changed the blocks that the ramp bench simulates 123 times. The ramp bench's
+nominal run at tt was timed on three trees side by side, each with one ngspice thread and
+nothing else running, as
+
+    /usr/bin/time -f "%U %e" signoff sim signoff/adc.toml ramp_inl --corner tt --samples 0 --out /tmp/lead/speed_TREE
+
+| Tree                                                       | CPU (s) | Time points |
+|------------------------------------------------------------|--------:|------------:|
+| commit 9c52024, before the power cut                       | 130.6   | 40828       |
+| the ramp generator's new leg and output stage alone        | 104.2   | 34428       |
+| the new bias and ladder alone                              | 135.6   | 40828       |
+
+The ramp generator's compact phase generator takes a fifth off each ramp run, and the bias
+and ladder add 4 %.
+
+### 11.2 The machine's speed
+
+The same deck on the same tree runs at different speeds on different days here. The
+`adc_convert` run at tt of the first pass's tree, repeated alone on an idle machine, is the
+yardstick of section 10.2.
+
+| Date and time (UTC)  | Tree    | CPU (s) | Time points | Folder                 |
+|----------------------|---------|--------:|------------:|------------------------|
+| 2026-12-25           | 60da782 | 85      | 27924       | section 3.1            |
+| 2026-12-26, morning  | c19f5ec | 113     | 31298       | /tmp/me/conv_c19       |
+| 2026-12-26, 09:40    | 9c52024 | 177     | 31310       | /tmp/lead/calib_conv   |
+
+The last two runs take the same number of time points, so the machine did 1.57 times less
+work in a CPU-second at 09:40 than when the clean-clone run of commit 5f27c2a was timed.
