@@ -657,8 +657,8 @@ typical view, about 37 nA, and its leakage at ff_hot has not been estimated.
 
 The area of each block is listed in the table below. The undrawn analog blocks are
 estimated by ``tools/device_area.py`` from the devices of their schematics (MOS w x l
-doubled for diffusion and contacts, MIM w x l, res_high_po body), scaled by 4.60, the
-ratio of the drawn ramp generator to its own device area (``runs/area.md``).
+doubled for diffusion and contacts, MIM w x l, res_high_po body), scaled by 4.22, the
+ratio of the drawn ramp generator to its own device area (``runs/area.md``, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -668,24 +668,24 @@ ratio of the drawn ramp generator to its own device area (``runs/area.md``).
      - Area (um2)
      - Basis
      - Source
-   * - Ramp generator, 201.12 um x 369.84 um
-     - 74,382
+   * - Ramp generator, 193.12 um x 352.50 um
+     - 68,075
      - drawn
-     - layout, run 5f27c2a
+     - layout, run e869b29
    * - Bias
-     - 2,431
+     - 2,297
      - estimated
      - device area
    * - Ladder
-     - 1,669
+     - 3,682
      - estimated
      - device area
    * - Track-and-hold
-     - 18,331
+     - 16,807
      - estimated
      - device area, likely high by up to 2 times
    * - Comparator
-     - 3,468
+     - 4,939
      - estimated
      - device area
    * - Controller core, 74.98 um x 73.44 um
@@ -693,7 +693,7 @@ ratio of the drawn ramp generator to its own device area (``runs/area.md``).
      - placed and routed
      - flow, run 5f27c2a
    * - Blocks together
-     - about 105,800
+     - about 101,300
      - estimated
      -
 

@@ -46,54 +46,67 @@ charged to the conversion and kept out of the sleep power.
 
 ## 2. Results
 
-The figures below come from
-
-```
-signoff sim signoff/adc.toml macro_power --corner tt --out /tmp/me/mp
-```
-
-on the tree of commit 29aba58 with `build/cosim` rebuilt from it. The ramp generator was
-simulated from its extracted layout (Magic, capacitance only) and the other analog blocks from
-their schematics. The controller figures come from the routed netlist and its SPEF, at 10 MHz.
-The run took 370 CPU-s and 4 min 5 s of wall time, with other simulations sharing the machine.
-The sign-off run of commit 5f27c2a printed the same figures to every digit, in 360 CPU-s.
-The whole-circuit codes were 56, 112, 169, 0 and 450 (auto conversion at 0.5 V), and the
-gate-level run gave the same codes.
+The figures below come from the `macro_power` run of the sign-off that `.ci/run` made on a
+clean clone of commit df4535c on 2026-12-26 (`build/signoff/adc/spec/macro_power/tt` of that
+clone), after the power cut of the ramp generator, comparator, bias and ladder and with the
+ramp generator's clock stopped asleep. The ramp generator was simulated from its extracted
+layout (Magic, capacitance only) and the other analog blocks from their schematics. The
+controller figures come from the routed netlist and its SPEF, at 10 MHz. The whole-circuit
+codes were 56, 113, 169, 0 and 445 (auto conversion at 0.5 V), and the gate-level run gave the
+same codes.
 
 The following table gives each term in continuous mode, asleep, and over one auto conversion
-(a window of 69.55 us).
+(a window of 69.05 us), beside the figures of commit 5f27c2a before the cut.
 
-| Term                          | Supply | Continuous (uW) | Asleep (uW) | Auto conversion (nJ) |
-|-------------------------------|--------|----------------:|------------:|---------------------:|
-| Bias                          | VDD    |  7.161          |  0.0001     | 0.468                |
-| Reference, ladder             | VREF   |  5.999          |  0.0000     | 0.395                |
-| Ramp generator                | VDD    | 20.104          | -0.085      | 1.322                |
-| Track-and-hold                | VDD    |  0.007          |  0.0000     | 0.0001               |
-| Comparator                    | VDD    | 17.185          |  0.0001     | 1.052                |
-| Boundary buffers              | VDDD   |  2.052          |  1.789      | 0.141                |
-| Controller                    | OpenSTA| 12.924          |  4.175      | 0.882                |
-| Whole macro                   |        | 65.431          |  5.879      | 4.259                |
+| Term                          | Supply | Continuous (uW) | Before  | Asleep (uW) | Before | Auto conversion (nJ) | Before |
+|-------------------------------|--------|----------------:|--------:|------------:|-------:|---------------------:|-------:|
+| Bias                          | VDD    |  4.478          |  7.161  |  0.0001     | 0.0001 | 0.297                | 0.468  |
+| Reference, ladder             | VREF   |  2.400          |  5.999  |  0.016      | 0.0000 | 0.158                | 0.395  |
+| Ramp generator                | VDD    |  9.963          | 20.104  |  0.0000     | -0.085 | 0.661                | 1.322  |
+| Track-and-hold                | VDD    |  0.008          |  0.007  |  0.0000     | 0.0000 | 0.0001               | 0.0001 |
+| Comparator                    | VDD    | 11.954          | 17.185  |  0.0001     | 0.0001 | 0.734                | 1.052  |
+| Boundary buffers              | VDDD   |  2.074          |  2.052  |  0.175      | 1.789  | 0.135                | 0.141  |
+| Controller                    | OpenSTA| 12.875          | 12.924  |  4.199      | 4.175  | 0.875                | 0.882  |
+| Whole macro                   |        | 43.751          | 65.431  |  4.389      | 5.879  | 2.860                | 4.259  |
 
-The analog and buffer terms in continuous mode add up to 52.507 uW, which equals the three
-supply sources of the same window and the `power_uw` of `adc_convert` (52.5 uW).
-
-The auto conversion's 4.259 nJ splits by state into 1.288 nJ of wake-up, 2.936 nJ of conversion
-and 0.035 nJ of the sleep tail. The controller draws on average 13.20 uW waking, 13.29 uW
-converting, 11.19 uW idle (the track windows and the short gaps between the conversions of the
-sequence) and 4.50 uW asleep. The attempts toward its budget of 11 uW while converting are
-recorded in `runs/controller_power.md`.
+The analog and buffer terms in continuous mode add up to 30.876 uW, the `power_uw` of
+`adc_convert` in the same run. The auto conversion's 2.860 nJ splits by state into 0.881 nJ
+of wake-up, 1.951 nJ of conversion and 0.028 nJ of the sleep tail. The controller draws on
+average 13.20 uW waking, 13.30 uW converting, 10.99 uW idle and 4.50 uW asleep.
 
 The average power in auto mode follows from these figures.
 
-| Sample rate | Power (uW) |
-|-------------|-----------:|
-| 1 kS/s      | 9.730      |
-| 100 S/s     | 6.264      |
+| Sample rate | Power (uW) | Before (uW) |
+|-------------|-----------:|------------:|
+| 1 kS/s      | 6.946      | 9.730       |
+| 100 S/s     | 4.645      | 6.264       |
 
-The same bench on the controller of commit 52e8bb6, with two gating cells and a clock tree on
-every gated net (`signoff sim /tmp/h3/power.toml macro_power --corner tt --out /tmp/h3/run5`),
-gave 68.796 uW for the macro, 16.289 uW for the controller, 4.498 nJ for an auto conversion and
-5.839 uW asleep.
+The ramp generator's supply current at tt with the reset held and the clock running is given
+below on its schematic and extracted, from `runs/power/ramp_supply.sp` (`signoff sim
+runs/power/ramp_supply.toml ramp_supply --corner tt --samples 0`, with `--schematic` for the
+schematic). The runs are those of `runs/ramp_gen_leg.md` and `runs/ramp_gen_output_stage.md`.
+
+| Tree                                         | Schematic (uA) | Extracted (uA) | Run folders |
+|----------------------------------------------|---------------:|---------------:|-------------|
+| commit 9c52024, before the cut               | 6.198          | 11.503         | build/sim/leg_before_sch_tt, build/sim/leg_before_ext_tt |
+| compact phase generator, shorter chains      | 5.315          | 6.116          | build/sim/leg_after_sch_tt, build/sim/leg_after_ext_tt |
+| the same with the output stage at 1.0 uA     |                | 5.604          | build/sim/stage_supply_tt |
+
+The wiring capacitance of the nine nets of the leg's phase generator, each net's capacitors to
+every other net in the extracted netlist, is given below (`runs/ramp_gen_leg.md`, section 4).
+
+| Net   | Before (fF) | After (fF) |
+|-------|------------:|-----------:|
+| CLK   | 18.97       | 28.54      |
+| clkb  | 28.02       | 4.52       |
+| clka  | 26.58       | 2.51       |
+| p1    | 45.73       | 7.02       |
+| p2    | 46.26       | 8.43       |
+| p1x   | 26.69       | 3.34       |
+| p2x   | 28.40       | 3.14       |
+| p1d   | 27.34       | 3.65       |
+| p2d   | 27.74       | 3.84       |
+| Sum   | 275.72      | 64.98      |
 
 ## 3. Check of the controller figure on transistors
 
@@ -132,14 +145,24 @@ so glitches do not explain the lower figure.
 
 ## 4. Notes
 
-The macro draws 65.4 uW in continuous mode against the specification's 80 uW. The controller's
-12.9 uW over the sequence, and 13.3 uW while converting, are above the 11 uW of its budget.
+The macro draws 43.75 uW in continuous mode, against the specification's 80 uW and the 42.7 uW
+of the second pass's budget. Each block's attempts toward its budget are recorded with the
+block, and the blocks that stay above it are listed below.
 
-Asleep, the controller draws 4.2 uW and the CLK boundary buffer 1.8 uW, because the clock keeps
-running into the controller and the ramp generator's CLK pin. At 100 S/s the sleep power is 93 %
-of the total.
+| Block             | Measured (uW) | Budget (uW) | Why it stays there |
+|-------------------|--------------:|------------:|--------------------|
+| Ramp generator    | 9.96          | 10          | met, with the output stage at 1.0 uA, the lever below the budget (`runs/ramp_gen_output_stage.md`) |
+| Comparator        | 11.95         | 11.7        | a 6.20 uA version put the model's DNL at 0.62 LSB, over its row (`runs/comparator_power.md`) |
+| Bias              | 4.48          | 4.5         | met (`runs/bias_ladder_power.md`) |
+| Ladder            | 2.40          | 1.5         | at 1.25 uA the ramp current's return through VLOW moved codes by up to three counts; 2.0 uA is the lowest current that holds the offset and span within a count (`runs/bias_ladder_power.md`) |
+| Boundary buffers  | 2.07          | 2.1         | met |
+| Controller        | 12.88         | 12.9        | met, the levers spent (`runs/controller_power.md`) |
 
-The ramp generator's -0.085 uW asleep is integration error. Its gating logic takes and returns
-charge at every clock edge, and with the bench's tolerances (those of `adc_convert`) the sum of
-those pulses is off by about 50 nA. The figure is kept as measured, and it moves the sleep power by
-1.4 %.
+The controller's 13.3 uW while converting is still above the 11 uW of its own earlier budget.
+
+Asleep, the controller draws 4.20 uW and the boundary buffers 0.17 uW, almost all of it in the
+CLK buffer that clocks the controller's synchronisers. The ramp generator's clock is held low
+by a kit and2b at the boundary while the analog blocks sleep, so its phase generator and
+wiring stand still. The 0.016 uW of the ladder asleep is the tail of VLOW charging to VREF
+through the higher-resistance ladder, which outlasts the 4 us after the entry into sleep that
+is charged to the conversion. At 100 S/s the sleep power is 94 % of the total.
