@@ -21,7 +21,7 @@ bottom plate sits on VLOW and its reset switch lies across its two plates, so a 
 returns no charge to the ladder and the ramp starts at the low end point. A
 switched-capacitor leg clocked at 10 MHz carries about 70 % of the V-to-I current beside
 the res_high_po resistor, so most of the slope follows a ratio of MIM capacitors and the
-clock. The ramp crosses the 0.8 V span in 894.5 counts at tt.
+clock. The ramp crosses the 0.8 V span in 888.1 counts at tt.
 
 The block diagram below shows the five analog blocks, the controller and the signals
 between them.
@@ -53,9 +53,9 @@ controller has been taken through the OpenROAD flow, but no top-level layout joi
 the analog blocks yet.
 
 Every row of the specification is met in one whole sign-off run, stretch rows included.
-The whole macro draws 65.4 uW at tt in continuous mode, the controller's share measured on
+The whole macro draws 43.8 uW at tt in continuous mode, the controller's share measured on
 its routed netlist under the activity of a conversion sequence, and in auto power-down mode
-9.7 uW at 1 kS/s and 6.3 uW at 100 S/s (section 4). The areas of the bias, ladder, track-and-hold and comparator are
+6.9 uW at 1 kS/s and 4.6 uW at 100 S/s (section 4). The areas of the bias, ladder, track-and-hold and comparator are
 estimated from their devices.
 
 2. Pins and operation
@@ -290,7 +290,7 @@ The source of each figure is one of the following.
 * Flow: the controller's OpenROAD flow.
 
 Every figure below comes from the whole sign-off run that CI made on a clean clone of
-commit 5f27c2a on 2026-12-26, which ended in SIGNOFF PASS.
+commit df4535c on 2026-12-26, which ended in SIGNOFF PASS.
 
 The specification's rows are listed in the table below with the worst figure over tt,
 ss_cold and ff_hot, or over the 40 samples of each corner for the mismatch rows. Stretch
@@ -308,160 +308,160 @@ rows gate nothing, and rows marked as reported have no limit.
      - Run
    * - Ramp INL against a best-fit line over 0.1 to 0.9 V
      - at most 0.8 mV
-     - 0.271 mV
-     - tt
+     - 0.318 mV
+     - ss_cold
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - Count at which the ramp crosses the high end point
      - at most 1023
-     - 934.5
+     - 925.1
      - ss_cold
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - Ramp INL, every sample of a 40-run mismatch set
      - at most 0.8 mV
-     - 0.331 mV
-     - ff_hot, sample 26
+     - 0.340 mV
+     - ss_cold, sample 9
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - High end point count, every sample of a 40-run mismatch set
      - at most 1023
-     - 985.5
-     - ss_cold, sample 11
+     - 977.1
+     - ss_cold, sample 1
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - Power-down release to ramp current within 0.1 % of final
      - at most 20 us
-     - 8.73 us
+     - 7.31 us
      - ss_cold
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - Phase margin of the V-to-I converter loop
      - at least 60 deg
-     - 87.5 deg
+     - 84.1 deg
      - ff_hot
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - Supply ramp to bias current within 1 % of final
      - at most 20 us
-     - 2.97 us
+     - 4.10 us
      - ss_cold
      - schematic
-     - 5f27c2a
+     - df4535c
    * - Held input change over one conversion, in nominal counts
      - at most 0.5
-     - 0.0123
+     - 0.0100
      - ff_hot
      - schematic
-     - 5f27c2a
+     - df4535c
    * - Highest input at which the comparator trips within one count
      - at least 0.9 V
      - 1.0 V, the highest level tested
      - every corner
      - schematic
-     - 5f27c2a
+     - df4535c
    * - Comparator input noise, 1 kHz to 10 MHz, at its trip point
      - at most 0.25 mV
-     - 0.146 mV
+     - 0.154 mV
      - ff_hot
      - schematic
-     - 5f27c2a
+     - df4535c
    * - Codes for 50, 100 and 150 mV against the nominal-slope codes
      - at most 8
      - 1
      - tt
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - Difference of the two code steps, scaled by the measured slope
      - at most 3
-     - 0.995
-     - tt
-     - extracted ramp generator
-     - 5f27c2a
-   * - Active power with the reference current
-     - at most 80 uW
-     - 52.5 uW
-     - tt
-     - extracted ramp generator
-     - 5f27c2a
-   * - Power-down current of the analog blocks
-     - at most 200 nA
-     - 0.528 nA
+     - 1.07
      - ff_hot
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
+   * - Active power with the reference current
+     - at most 80 uW
+     - 30.9 uW
+     - tt
+     - extracted ramp generator
+     - df4535c
+   * - Power-down current of the analog blocks
+     - at most 200 nA
+     - 0.572 nA
+     - ff_hot
+     - extracted ramp generator
+     - df4535c
    * - Model codes against whole-circuit codes
      - at most 2
      - 1
      - ss_cold and ff_hot
      - model and whole circuit
-     - 5f27c2a
+     - df4535c
    * - Model DNL at the worst corner (stretch)
      - at most 0.5
-     - 0.344
-     - ss_cold
+     - 0.255
+     - tt
      - model
-     - 5f27c2a
+     - df4535c
    * - Model missing codes at the worst corner (stretch)
      - at most 0
      - 0
      - every corner
      - model
-     - 5f27c2a
+     - df4535c
    * - Model SNDR, 100 Hz full-span sine at 4 kS/s, comparator noise included (stretch)
      - at least 56 dB
-     - 58.6 dB
-     - ff_hot
+     - 58.1 dB
+     - ss_cold
      - model
-     - 5f27c2a
+     - df4535c
    * - Failures of the self-checking controller bench
      - at most 0
      - 0
      - no analog corner
      - logic
-     - 5f27c2a
+     - df4535c
    * - Unknown outputs after reset
      - at most 0
      - 0
      - no analog corner
      - logic
-     - 5f27c2a
+     - df4535c
    * - Worst setup slack, slow and fast, 5 % derate
      - at least 0 ns
      - 58.2 ns
      - no analog corner
      - flow
-     - 5f27c2a
+     - df4535c
    * - Worst hold slack, slow and fast, 5 % derate
      - at least 0 ns
      - 0.206 ns
      - no analog corner
      - flow
-     - 5f27c2a
+     - df4535c
    * - Violations after detailed routing
      - at most 0
      - 0
      - no analog corner
      - flow
-     - 5f27c2a
+     - df4535c
    * - Gain error, untrimmed (reported)
      - no limit
-     - -5.36 to 4.46 %
+     - -6.25 to 4.46 %
      - every corner
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - Offset at the low end point, untrimmed (reported)
      - no limit
-     - -0.5 to 0
+     - -2.5 to 0.5
      - every corner
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - Ramp generator area (reported)
      - no limit
-     - 74,382 um2
+     - 68,075 um2
      - layout
      - drawn layout
-     - 5f27c2a
+     - df4535c
 
 The model's codes and the circuit's are listed in the table below for each corner of the
 agreement bench.
@@ -475,19 +475,19 @@ agreement bench.
      - Model (150, 200, 250 mV)
      - code_error
    * - tt
-     - 56, 112, 169
-     - 56, 112, 169
+     - 56, 111, 167
+     - 56, 111, 167
      - 0
    * - ss_cold
-     - 58, 117, 175
-     - 58, 117, 176
+     - 56, 115, 173
+     - 57, 114, 173
      - 1
    * - ff_hot
-     - 53, 106, 159
-     - 54, 106, 160
+     - 53, 106, 158
+     - 54, 106, 158
      - 1
 
-The model's DNL is 0.248, 0.344 and 0.172 LSB and its SNDR 59.5, 60.6 and 58.6 dB at tt,
+The model's DNL is 0.255, 0.222 and 0.065 LSB and its SNDR 59.2, 58.1 and 59.4 dB at tt,
 ss_cold and ff_hot. The DNL is resolved to an eighth of an LSB, the step of the input
 sweep. The controller's testbench and reset test run once with no analog corner, and the
 testbench runs the model with its tt defaults and no comparator noise.
@@ -510,55 +510,55 @@ listed in the table below.
      - 0 V, the lowest level tested
      - every corner
      - schematic
-     - 5f27c2a
+     - df4535c
    * - Held input change over one conversion at 1.7 V and 70 C, in nominal counts
      - at most 0.5
-     - 0.0101
+     - 0.0094
      - ff, 1.7 V, 70 C
      - schematic
-     - 5f27c2a
+     - df4535c
    * - Error of a 0.1 V to 0.9 V step after the 16-clock track window, in nominal counts
      - at most 0.5
-     - 0.0513
+     - 0.0514
      - ss_cold
      - schematic
-     - 5f27c2a
+     - df4535c
    * - Code of an input at the low end point, which must not read full scale
      - at most 8
-     - 0
-     - every corner
+     - 1
+     - ff_hot
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - Second ramp start against the first, after an overrange ramp and the shortest reset window, in counts
      - at most 0.25
-     - 0.00145
+     - 0.00229
      - ss_cold
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - Highest ramp voltage after power-down is entered from an overrange conversion, below the lowest supply
      - at most 1.7 V
-     - 1.22 V
-     - ss_cold
+     - 1.20 V
+     - ff_hot
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - Code of an input converted from sleep in auto power-down mode against the same input converted awake
      - at most 1
      - 0
      - every corner
      - extracted ramp generator
-     - 5f27c2a
+     - df4535c
    * - Whole-macro power converting continuously, with the routed controller under recorded activity
      - at most 80 uW
-     - 65.4 uW
+     - 43.8 uW
      - tt
      - extracted ramp generator, routed controller
-     - 5f27c2a
+     - df4535c
 
 4. Power
 --------
 
 The power of each block at tt in continuous mode is listed in the table below. Every figure
-comes from the ``macro_power`` bench in the sign-off run of commit 5f27c2a. The bench runs the
+comes from the ``macro_power`` bench in the sign-off run of commit df4535c. The bench runs the
 whole circuit at tt through the ``adc_convert`` sequence (wake-up, then conversions of 150,
 200, 250 and 100 mV), then one auto-mode conversion of 0.5 V from sleep, with a 0 V sense
 source in each block's supply. Each block's power is its supply energy over the window of
@@ -575,39 +575,39 @@ gate-level simulation of that netlist, state by state.
    * - Block
      - Power (uW)
      - Basis
-   * - Bias, two 1 uA branches and two 1 uA outputs
-     - 7.16
+   * - Bias, two 0.25 uA branches and two 1 uA outputs
+     - 4.48
      - measured, schematic
    * - Ramp generator
-     - 20.10
+     - 9.96
      - measured, extracted
    * - Track-and-hold
-     - 0.007
+     - 0.008
      - measured, schematic
    * - Comparator
-     - 17.18
+     - 11.95
      - measured, schematic
-   * - Reference, 5.00 uA into the ladder
-     - 6.00
+   * - Reference, 2.00 uA into the ladder
+     - 2.40
      - measured, schematic
-   * - Boundary buffers, most of it in the CLK buffer
-     - 2.05
+   * - Boundary buffers, the ramp clock gate included
+     - 2.07
      - measured, kit cells
    * - Controller, routed, under recorded activity
-     - 12.92
+     - 12.88
      - OpenSTA, routed netlist
    * - Whole macro (row ``macro_power``)
-     - 65.43
+     - 43.75
      -
    * - Limit of the specification
      - 80
      -
 
-The analog blocks, reference and buffers add up to 52.51 uW, the figure of the active-power
+The analog blocks, reference and buffers add up to 30.88 uW, the figure of the active-power
 row of section 3, which leaves the controller out because it runs in d_cosim and draws no
 current there. The project row ``macro_power`` holds the sum at 80 uW or less at tt.
 
-The controller draws 13.20 uW waking, 13.29 uW converting, 11.19 uW idle in the sequence
+The controller draws 13.20 uW waking, 13.30 uW converting, 10.99 uW idle in the sequence
 (track windows and the short gaps between its conversions) and 4.50 uW asleep. While
 converting, 11 of its 35 flip-flops are clocked on every edge and seven more once in sixteen
 edges, through three of the kit's gating cells (``sky130_fd_sc_hd__dlclkp_1``), and only the
@@ -617,11 +617,12 @@ routed netlist over 1.5 us of a conversion, made once outside CI, read 8.74 uW a
 OpenSTA's 12.89 uW for the same window (``runs/power.md``). The bench keeps the OpenSTA
 figure, the larger.
 
-In auto power-down mode one conversion of 0.5 V, with its wake-up, takes 4.26 nJ (1.29 nJ
-waking, 2.94 nJ converting), and the macro draws 5.88 uW asleep with the clock running, of
-which 4.17 uW is the controller and 1.79 uW the CLK buffer. The average power at a sample
-rate f is E f + P_sleep (1 - f T), with E the energy of one conversion, T its window of
-69.55 us and P_sleep the sleep power, which gives the figures below.
+In auto power-down mode one conversion of 0.5 V, with its wake-up, takes 2.86 nJ (0.88 nJ
+waking, 1.95 nJ converting), and the macro draws 4.39 uW asleep with the clock running, of
+which 4.20 uW is the controller and 0.17 uW the CLK buffer. The ramp generator's clock is
+stopped asleep. The average power at a sample rate f is E f + P_sleep (1 - f T), with E the
+energy of one conversion, T its window of 69.05 us and P_sleep the sleep power, which gives
+the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -631,13 +632,16 @@ rate f is E f + P_sleep (1 - f T), with E the energy of one conversion, T its wi
      - Power (uW)
      - Basis
    * - Continuous, the ``adc_convert`` sequence
-     - 65.43
+     - 43.75
+     - measured
+   * - Asleep in auto power-down mode
+     - 4.39
      - measured
    * - Auto power-down, 1 kS/s
-     - 9.73
+     - 6.95
      - computed from the measured terms
    * - Auto power-down, 100 S/s
-     - 6.26
+     - 4.64
      - computed from the measured terms
 
 .. figure:: img/power_rate_tt.png
@@ -648,7 +652,7 @@ rate f is E f + P_sleep (1 - f T), with E the energy of one conversion, T its wi
    a sample and its idle power for the rest. In auto mode each sample costs the measured
    auto-mode conversion and the rest of the period the measured sleep power.
 
-In power-down the analog blocks and the reference draw 0.53 nA at ff_hot. The
+In power-down the analog blocks and the reference draw 0.57 nA at ff_hot. The
 controller's leakage is not part of that row. OpenSTA gives 0.066 uW of leakage at the
 typical view, about 37 nA, and its leakage at ff_hot has not been estimated.
 
@@ -691,7 +695,7 @@ ratio of the drawn ramp generator to its own device area (``runs/area.md``, sect
    * - Controller core, 74.98 um x 73.44 um
      - 5,507
      - placed and routed
-     - flow, run 5f27c2a
+     - flow, run df4535c
    * - Blocks together
      - about 101,300
      - estimated
@@ -742,7 +746,7 @@ conditions of its run.
 
 .. figure:: img/ramp_gen_layout.png
 
-   Layout of the ramp generator (``make png``), 201.12 um x 369.84 um.
+   Layout of the ramp generator (``make png``), 193.12 um x 352.50 um.
 
 7. Real-number model
 --------------------
