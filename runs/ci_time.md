@@ -556,3 +556,38 @@ yardstick of section 10.2.
 
 The last two runs take the same number of time points, so the machine did 1.57 times less
 work in a CPU-second at 09:40 than when the clean-clone run of commit 5f27c2a was timed.
+
+### 11.3 Whole sign-off run
+
+The run below is `bash .ci/run` on a clean clone of commit df4535c with the shared folder
+beside it, started at 09:42 on 2026-12-26 with nothing else running. Both configurations ended
+in SIGNOFF PASS with every planted fault caught. The run took 4008 s of wall time and
+499 CPU-minutes of user time (2.6 of system time), against 30 minutes and 200 CPU-minutes. The
+seconds by bench are the sums of each run folder's time from its netlist to its last file, as
+in section 10.3.
+
+| Bench            | Runs | Seconds, 5f27c2a | Seconds, df4535c | Each, df4535c (s) |
+|------------------|-----:|-----------------:|-----------------:|------------------:|
+| ramp_inl         |  123 |             8340 |            21273 |               173 |
+| pd_current       |    3 |              705 |             2018 |               673 |
+| adc_convert      |    3 |              404 |             1176 |               392 |
+| model_agreement  |    3 |              402 |             1123 |               374 |
+| auto_convert     |    3 |              531 |             1056 |               352 |
+| model_linearity  |    3 |              165 |             1024 |               341 |
+| model_sndr       |    3 |               79 |              781 |               260 |
+| wakeup           |    3 |              179 |              494 |               165 |
+| macro_power      |    1 |              234 |              475 |               475 |
+| logic_flow       |    1 |               97 |              204 |               204 |
+
+Every bench took 2 to 3 times its time of the run of commit 5f27c2a, the ramp bench 2.5
+times, although a nominal ramp run on the new blocks takes a fifth fewer time points and a
+fifth less CPU time than one on the old blocks at the same moment (section 11.1). A lone run
+of the yardstick deck was 1.57 times slower than on the morning of the same day (section
+11.2), and the eight runs at once of the sign-off slowed each other further. The run
+therefore shows no more than that the CI budget is not met on the machine as it ran then.
+
+The model benches' own block runs show in `model_linearity` and `model_sndr`, which took
+1024 s and 781 s against 165 s and 79 s with the shared run. At the speed of the rest of the
+run, about 2.6 times slower, the shared run's benches would have taken about 640 s, so the
+own block runs cost some 1170 s, about 20 CPU-minutes here and 7.5 at the speed of the run
+of commit 5f27c2a, against the 4.4 CPU-minutes estimated at review.
