@@ -260,3 +260,15 @@ covers it.
        clock root as its load, is a ``buf_1``.
      - ``macro_power`` figure ``sleep_power_uw``; row ``auto_code_change``, whose
        conversion from sleep starts the leg from a stopped clock; ``runs/power.md``
+   * - RR-3
+     - The ramp generator's floor of 5.2 uA and the comparator's folding sinks put a 40 uW
+       target below the named levers, and gating the ramp clock asleep saves nothing in
+       continuous mode.
+     - medium
+     - Budget 42.7 uW, with the folding sinks among the comparator's levers and one attempt
+       at the V-to-I op-amp's output stage, cut from 1.5 to 1.0 uA with its phase margin and
+       wake-up shown at every corner. The macro draws 43.75 uW at tt, because the ladder
+       keeps 2.0 uA to hold its offset and span within a count and the comparator 6.64 uA to
+       keep the model's DNL row.
+     - ``macro_power``; ``vi_loop``; ``wakeup``; ``comparator_noise``; ``runs/power.md``,
+       section 4
