@@ -150,28 +150,35 @@ class Mos:
 # ----------------------------------------------------------------------------
 # Tap ring around a device group; the left side carries met1 down to a track
 # ----------------------------------------------------------------------------
+def tap_strip(x0, x1, y, tap):
+    """Horizontal tap with li along it; y is its lower edge."""
+    implant = "nsdm" if tap == "ntap" else "psdm"
+    rect("tap", x0, y, x1, y + TAP_WIDTH)
+    rect(implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP_WIDTH + 0.125)
+    cuts = count(x1 - x0 - 0.24, 0.17, 0.33)
+    offset = (x1 - x0 - (cuts * 0.5 - 0.33)) / 2 + 0.085
+    for k in range(cuts):
+        square("licon", x0 + offset + k * 0.5, y + TAP_WIDTH / 2, 0.17)
+    rect("li", x0, y + TAP_WIDTH / 2 - 0.125, x1, y + TAP_WIDTH / 2 + 0.125)
+    return y + TAP_WIDTH / 2
+
+
 def tap_ring(x0, y0, x1, y1, tap):
     net = "VDD" if tap == "ntap" else "VSS"
     implant = "nsdm" if tap == "ntap" else "psdm"
     t = TAP_WIDTH
     sides = [(x0 - t, y0 - t, x1 + t, y0), (x0 - t, y1, x1 + t, y1 + t),
              (x0 - t, y0, x0, y1), (x1, y0, x1 + t, y1)]
-    for sx0, sy0, sx1, sy1 in sides:
+    for sx0, sy0, sx1, sy1 in sides[:2]:
+        tap_strip(sx0, sx1, sy0, tap)
+    for sx0, sy0, sx1, sy1 in sides[2:]:
         rect("tap", sx0, sy0, sx1, sy1)
         rect(implant, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
-        horizontal = sx1 - sx0 > sy1 - sy0
-        length = (sx1 - sx0) if horizontal else (sy1 - sy0)
-        cuts = count(length - 0.24, 0.17, 0.33)
-        offset = (length - (cuts * 0.5 - 0.33)) / 2 + 0.085
+        cuts = count(sy1 - sy0 - 0.24, 0.17, 0.33)
+        offset = (sy1 - sy0 - (cuts * 0.5 - 0.33)) / 2 + 0.085
         for k in range(cuts):
-            if horizontal:
-                square("licon", sx0 + offset + k * 0.5, (sy0 + sy1) / 2, 0.17)
-            else:
-                square("licon", (sx0 + sx1) / 2, sy0 + offset + k * 0.5, 0.17)
-        if horizontal:
-            rect("li", sx0, (sy0 + sy1) / 2 - 0.125, sx1, (sy0 + sy1) / 2 + 0.125)
-        else:
-            rect("li", (sx0 + sx1) / 2 - 0.125, sy0 - t, (sx0 + sx1) / 2 + 0.125, sy1 + t)
+            square("licon", (sx0 + sx1) / 2, sy0 + offset + k * 0.5, 0.17)
+        rect("li", (sx0 + sx1) / 2 - 0.125, sy0 - t, (sx0 + sx1) / 2 + 0.125, sy1 + t)
     if tap == "ntap":
         rect("nwell", x0 - t - 0.18, y0 - t - 0.18, x1 + t + 0.18, y1 + t + 0.18)
     side = x0 - t / 2
@@ -353,19 +360,6 @@ CELL_BREAK  = 0.5      # diffusion gap between gates with no common node
 LI_PITCH    = 0.5
 RISER_PITCH = 0.6
 CELL_EDGE   = 0.4
-
-
-def tap_strip(x0, x1, y, tap):
-    """Horizontal tap with li along it; y is its lower edge."""
-    implant = "nsdm" if tap == "ntap" else "psdm"
-    rect("tap", x0, y, x1, y + TAP_WIDTH)
-    rect(implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP_WIDTH + 0.125)
-    cuts = count(x1 - x0 - 0.24, 0.17, 0.33)
-    offset = (x1 - x0 - (cuts * 0.5 - 0.33)) / 2 + 0.085
-    for k in range(cuts):
-        square("licon", x0 + offset + k * 0.5, y + TAP_WIDTH / 2, 0.17)
-    rect("li", x0, y + TAP_WIDTH / 2 - 0.125, x1, y + TAP_WIDTH / 2 + 0.125)
-    return y + TAP_WIDTH / 2
 
 
 class PhaseCell:
