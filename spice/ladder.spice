@@ -21,8 +21,8 @@ XR9  n8    n9    VSS  sky130_fd_pr__res_high_po_0p69 l=105.05  $ unit
 XR10 n9    n10   VSS  sky130_fd_pr__res_high_po_0p69 l=105.05  $ unit
 XR11 n10   VLOW  VSS  sky130_fd_pr__res_high_po_0p69 l=105.05  $ unit
 
-* Bottom segment is shorter than a unit because the 181 nA returned by the
-* ramp generator flows through it as well. It also absorbs the switch
+* Bottom segment is shorter than a unit because the ramp current, about
+* 190 nA at tt, returns through it as well. It also absorbs the switch
 * resistance (about 440 Ohm) so that VLOW is 0.100 V at tt.
 XR12 VLOW  bot   VSS  sky130_fd_pr__res_high_po_0p69 l=95.0    $ 45.3 kOhm
 

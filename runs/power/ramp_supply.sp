@@ -39,8 +39,8 @@ VIN    vin 0 0.5
 save i(vsense) v(xdut.p1) v(xdut.p2)
 tran 5n 16u 0 5n
 
-* Both windows hold 40 whole clock periods. They must agree, or the block has
-* not settled and the run is void.
+* Both windows hold 40 whole clock periods. Their difference is printed as
+* the drift, which shows whether the block had settled.
 let early = 0
 let late = 0
 meas tran early avg i(vsense) from=8u to=12u
