@@ -523,7 +523,7 @@ planted fault caught. `make convert` on a fresh clone of commit 505efa6 printed 
 Each model bench now runs its own two block decks (`model/ramp_params.sp` and
 `model/comparator_params.sp`) in its own run folder, so the three model benches of a corner
 simulate their block runs three times where one shared run served them before. The run
-folders of a model bench at tt on the final tree (`/tmp/lead/models`, 2026-12-26) each hold
+folders of a model bench at tt on the final tree (`/tmp/pwr/models`, 2026-12-26) each hold
 `ramp_params.log` and `comparator_params.log` of their own, and the three benches gave the
 figures of the shared run to every digit (code error 0, DNL 0.24759, SNDR 59.546 dB).
 
@@ -531,7 +531,7 @@ The power cut changed the blocks that the ramp bench simulates 123 times. The ra
 nominal run at tt was timed on three trees side by side, each with one ngspice thread and
 nothing else running, as
 
-    /usr/bin/time -f "%U %e" signoff sim signoff/adc.toml ramp_inl --corner tt --samples 0 --out /tmp/lead/speed_TREE
+    /usr/bin/time -f "%U %e" signoff sim signoff/adc.toml ramp_inl --corner tt --samples 0 --out /tmp/pwr/speed_TREE
 
 | Tree                                                       | CPU (s) | Time points |
 |------------------------------------------------------------|--------:|------------:|
@@ -552,7 +552,7 @@ yardstick of section 10.2.
 |----------------------|---------|--------:|------------:|------------------------|
 | 2026-12-25           | 60da782 | 85      | 27924       | section 3.1            |
 | 2026-12-26, morning  | c19f5ec | 113     | 31298       | /tmp/me/conv_c19       |
-| 2026-12-26, 09:40    | 9c52024 | 177     | 31310       | /tmp/lead/calib_conv   |
+| 2026-12-26, 09:40    | 9c52024 | 177     | 31310       | /tmp/pwr/calib_conv   |
 
 The last two runs take the same number of time points, so the machine did 1.57 times less
 work in a CPU-second at 09:40 than when the clean-clone run of commit 5f27c2a was timed.

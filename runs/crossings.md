@@ -270,9 +270,9 @@ runs, as
 
 ```
 signoff sim runs/crossings/crossings.toml bias_startup wakeup vi_loop ramp_inl \
-    --corner ff_hot_1v7,ss_cold_lowrc,ff_hot_highrc,ss_hot_1v7,ff_cold_1v9 --samples 0 -j 4 --out /tmp/lead/cross1
+    --corner ff_hot_1v7,ss_cold_lowrc,ff_hot_highrc,ss_hot_1v7,ff_cold_1v9 --samples 0 -j 4 --out /tmp/pwr/cross1
 signoff sim runs/crossings/crossings.toml th_droop comparator_range comparator_noise \
-    --corner ff_hot_1v7,ss_cold_lowrc,ff_hot_highrc,ss_hot_1v7,ff_cold_1v9 --samples 0 -j 3 --out /tmp/lead/cross2
+    --corner ff_hot_1v7,ss_cold_lowrc,ff_hot_highrc,ss_hot_1v7,ff_cold_1v9 --samples 0 -j 3 --out /tmp/pwr/cross2
 ```
 
 The first ran on the tree of commit 72da375, with the new ramp generator, bias and ladder and
