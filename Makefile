@@ -21,20 +21,21 @@ $(COSIM): $(RTL)
 	iverilog -g2012 -Wall -s adc_ctrl_cosim -o $@ $(RTL)
 
 # ----------------------------------------------------------------------------
-# Drawn ramp generator
+# Drawn blocks: one script a block, all drawing the kit devices of layout/kit.py
 # ----------------------------------------------------------------------------
 PYTHON_EXE ?= /opt/eda/bin/python3
-GDS := build/gds/ramp_gen.gds
+BLOCKS := ramp_gen
+GDS    := $(BLOCKS:%=build/gds/%.gds)
 
 gds: $(GDS)
 
-$(GDS): layout/ramp_gen.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/ramp_gen.py
+	$(PYTHON_EXE) layout/$*.py
 
-# picture of the layout for the documents, committed
+# pictures of the layouts for the documents, committed
 png: gds
-	$(PYTHON_EXE) layout/render.py
+	$(PYTHON_EXE) layout/render.py $(BLOCKS)
 
 # ----------------------------------------------------------------------------
 # Model

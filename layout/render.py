@@ -1,11 +1,11 @@
 # ============================================================================
-# render.py   writes doc/img/ramp_gen_layout.png from the GDS
+# render.py   writes doc/img/BLOCK_layout.png from build/gds/BLOCK.gds for
+#             each block named on the command line
 # ============================================================================
-import klayout.db as db
+import sys
+
 import klayout.lay as lay
 
-GDS = "build/gds/ramp_gen.gds"
-PNG = "doc/img/ramp_gen_layout.png"
 HEIGHT = 800
 
 # Drawn layers worth seeing, bottom up, with their fill colours
@@ -22,23 +22,30 @@ SHOWN = [
     ((71, 20), 0xc040c0),  # met4
 ]
 
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.load_layout(GDS, False)
-view.clear_layers()
-for (layer, datatype), colour in SHOWN:
-    props = lay.LayerPropertiesNode()
-    props.source = f"{layer}/{datatype}@1"
-    props.fill_color = colour
-    props.frame_color = colour
-    props.dither_pattern = 5
-    view.insert_layer(view.end_layers(), props)
-view.max_hier()
-view.zoom_fit()
 
-box = view.active_cellview().cell.dbbox()
-width = int(round(HEIGHT * box.width() / box.height()))
-view.save_image(PNG, width, HEIGHT)
-print(f"{PNG}: {width} x {HEIGHT} px")
+def render(block):
+    gds, png = f"build/gds/{block}.gds", f"doc/img/{block}_layout.png"
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(gds, False)
+    view.clear_layers()
+    for (layer, datatype), colour in SHOWN:
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@1"
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = 5
+        view.insert_layer(view.end_layers(), props)
+    view.max_hier()
+    view.zoom_fit()
+
+    box = view.active_cellview().cell.dbbox()
+    width = int(round(HEIGHT * box.width() / box.height()))
+    view.save_image(png, width, HEIGHT)
+    print(f"{png}: {width} x {HEIGHT} px")
+
+
+for name in sys.argv[1:]:
+    render(name)
