@@ -37,8 +37,6 @@ XR1d vr3  VSS  VSS       sky130_fd_pr__res_high_po_0p35 l=83.1                  
 
 XM3  vng  vpg  VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=6   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror unit, quarter W/L
 XM4  vpg  vpg  VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=6   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror unit, quarter W/L
-Cw1  vpg  VSS  5f                                                                                 $ estimated wire load
-Cw2  vng  VSS  5f                                                                                 $ estimated wire load
 
 * --------------------------------------------------------------------------
 * Outputs, four mirror units each
@@ -51,8 +49,6 @@ XM6a IB_COMP vpg VDD VDD sky130_fd_pr__pfet_01v8     w=1    l=6   ad=0.29 as=0.2
 XM6b IB_COMP vpg VDD VDD sky130_fd_pr__pfet_01v8     w=1    l=6   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as XM4
 XM6c IB_COMP vpg VDD VDD sky130_fd_pr__pfet_01v8     w=1    l=6   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as XM4
 XM6d IB_COMP vpg VDD VDD sky130_fd_pr__pfet_01v8     w=1    l=6   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as XM4
-Cw3  IB_RAMP VSS 20f                                                                              $ estimated wire load
-Cw4  IB_COMP VSS 20f                                                                              $ estimated wire load
 
 * --------------------------------------------------------------------------
 * Start-up
