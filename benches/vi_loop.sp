@@ -24,6 +24,14 @@ XBCLK clk_a  0  0  vdd  vdd  clk  sky130_fd_sc_hd__buf_2
 * ==========================================================================
 * blocks, loop broken between OA and FG
 * ==========================================================================
+* The bias, ladder and comparator are brought in here, so that a sign-off of
+* the drawn ramp generator alone can run this bench around its extraction.
+* Where the configuration lists them, its netlist comes first, and ngspice
+* keeps the first definition of a subcircuit and ignores these.
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/comparator.spice
+
 XBIAS vdd 0 pd ib_ramp ib_comp bias
 XLAD  vref 0 pd vhigh vspan vlow ladder
 XDUT  vdd 0 pd ib_ramp vspan vlow rst clk ramp oa fg ramp_gen
