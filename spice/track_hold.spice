@@ -37,8 +37,4 @@ XC1  VSS HOLD sky130_fd_pr__cap_mim_m3_1 w=31 l=32
 XC2  VSS HOLD sky130_fd_pr__cap_mim_m3_1 w=31 l=32
 XC3  VSS HOLD sky130_fd_pr__cap_mim_m3_1 w=31 l=32
 XC4  VSS HOLD sky130_fd_pr__cap_mim_m3_1 w=31 l=32
-* estimated bottom plate to substrate, 18 % of the MIM
-CBP  HOLD VSS 1.4p
-* estimated wire load, switch and comparator input
-CWH  HOLD VSS 10f
 .ends track_hold
