@@ -216,10 +216,12 @@ def mim_unit(x, y, w, l):
 # ----------------------------------------------------------------------------
 # High-resistance poly strips with their tap ring
 # ----------------------------------------------------------------------------
-def res_strip(x, y, length):
-    """One 0.35 um strip; returns the centres of its two heads."""
-    rect("poly", x - 0.175, y, x + 0.175, y + length + 2 * RES_HEAD - 0.16)
-    rect("polyres", x - 0.175, y + RES_HEAD - 0.08, x + 0.175, y + RES_HEAD - 0.08 + length)
+def res_strip(x, y, length, width=0.35):
+    """One strip, 0.35 or 0.69 um wide; returns the centres of its two heads.
+    A 0.69 um head still holds a single contact slot, centred."""
+    half = width / 2
+    rect("poly", x - half, y, x + half, y + length + 2 * RES_HEAD - 0.16)
+    rect("polyres", x - half, y + RES_HEAD - 0.08, x + half, y + RES_HEAD - 0.08 + length)
     heads = []
     for base in (y, y + length + RES_HEAD - 0.16):
         rect("licon", x - 0.095, base + 0.08, x + 0.095, base + RES_HEAD - 0.08)

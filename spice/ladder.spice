@@ -32,11 +32,4 @@ XR12 VLOW  bot   VSS  sky130_fd_pr__res_high_po_0p69 l=95.0    $ 45.3 kOhm
 XM1  bot   en    VSS  VSS  sky130_fd_pr__nfet_01v8     w=8    l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ Ron 440 Ohm, 1 % of segment
 XM2  en    PD    VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ low threshold, on from 1.2 V
 XM3  en    PD    VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, static logic
-
-* --------------------------------------------------------------------------
-* Estimated wire loads
-* --------------------------------------------------------------------------
-Cw1  VHIGH VSS  20f
-Cw2  VSPAN VSS  20f
-Cw3  VLOW  VSS  20f
 .ends ladder
