@@ -35,7 +35,7 @@ extraction now gives the bottom plate's capacitance and the wiring.
 The sign-off and the testbench runs were made on the tree of this change with
 
 ```
-nice -n 19 signoff run signoff/track_hold.toml
+nice -n 19 signoff run signoff/track_hold.toml -j 2
 nice -n 19 signoff sim signoff/track_hold.toml th_droop --corner CORNER --out /tmp/thldraw/th_ext_CORNER
 nice -n 19 signoff sim signoff/track_hold.toml th_droop --corner CORNER --schematic --out /tmp/thldraw/th_sch_CORNER
 ```
@@ -65,7 +65,7 @@ The extracted droop follows the sign of the input step (-0.026 and +0.040 count 
 set by the coupling from VIN, not by leakage. The acquisition error at ss_cold rises from 0.014
 count on the schematic to 0.030 count extracted, with the 0.76 pF that the plate adds to C_H.
 
-The whole sign-off run took 43.8 CPU-s (18.7 s). It ends in SIGNOFF FAIL on one item, with drc,
+The whole sign-off run took 30.4 CPU-s (18.2 s on two cores). It ends in SIGNOFF FAIL on one item, with drc,
 lvs, pex and the planted fault passing:
 
 ```
