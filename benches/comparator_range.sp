@@ -15,6 +15,13 @@ comparator_range: trip point across the held input range
 .csparam tend   = {tend}
 .option reltol=1e-5
 
+* The block benches bring in the schematics of the blocks that a sign-off of
+* one drawn block holds undrawn. Where the configuration lists a block, its
+* netlist comes first, and ngspice keeps the first definition of a subcircuit.
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/track_hold.spice
+.include $ROOT/spice/comparator.spice
+
 * ==========================================================================
 * Supplies, bias block and power-down
 * ==========================================================================

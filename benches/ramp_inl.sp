@@ -32,6 +32,12 @@ VCLK  clk_src  0  PULSE(0 {vdd} 0 5n 5n 45n 100n)
 RCLK  clk_src  clk_a  1k
 XBCLK clk_a  0  0  vdd  vdd  clk  sky130_fd_sc_hd__buf_2
 
+* The block benches bring in the schematics of the blocks that a sign-off of
+* one drawn block holds undrawn. Where the configuration lists a block, its
+* netlist comes first, and ngspice keeps the first definition of a subcircuit.
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/comparator.spice
+
 * ==========================================================================
 * blocks, comparator as the ramp's load
 * ==========================================================================

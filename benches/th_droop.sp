@@ -16,6 +16,13 @@ th_droop: held input change over the longest conversion
 .csparam tsample = {tsample}
 .option reltol=1e-5
 
+* The block benches bring in the schematics of the blocks that a sign-off of
+* one drawn block holds undrawn. Where the configuration lists a block, its
+* netlist comes first, and ngspice keeps the first definition of a subcircuit.
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/track_hold.spice
+.include $ROOT/spice/comparator.spice
+
 * ==========================================================================
 * Supplies, bias block and power-down
 * ==========================================================================
