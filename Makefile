@@ -24,7 +24,7 @@ $(COSIM): $(RTL)
 # Drawn blocks: one script a block, all drawing the kit devices of layout/kit.py
 # ----------------------------------------------------------------------------
 PYTHON_EXE ?= /opt/eda/bin/python3
-BLOCKS := ramp_gen track_hold ladder bias
+BLOCKS := ramp_gen comparator track_hold ladder bias
 GDS    := $(BLOCKS:%=build/gds/%.gds)
 
 gds: $(GDS)

@@ -29,8 +29,6 @@ XM6   VCN  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=8    l=2    ad=2.32  as=
 XR1   VCN  VCR  VSS       sky130_fd_pr__res_high_po_0p35 l=1000
 * replica of the cascode, near its current
 XM7   VCR  VCR  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58
-* estimated wire load on the long resistor
-CVC   VCN  VSS  67f
 
 * ==========================================================================
 * Tail, 14 units, and input pair

@@ -1,0 +1,304 @@
+# ============================================================================
+# comparator.py   layout of the folded-cascode comparator
+# ============================================================================
+import math
+
+import kit
+from kit import Mos, RES_HEAD, STUB, TAP_WIDTH, rect, res_strip, snap, square, stack, tap_ring
+
+OUT = "build/gds/comparator.gds"
+
+# ----------------------------------------------------------------------------
+# Pitches of this block's placement (um)
+# ----------------------------------------------------------------------------
+RING_GAP    = 0.6      # device to tap ring
+TRACK       = 0.3      # met2 track width
+TRACK_PITCH = 0.8
+SPINE_PITCH = 1.0
+ITEM_GAP    = 1.0
+UNIT_GAP    = 0.7      # between repeated units, clear of implant spacing
+ROW_SHIFT   = 0.5      # flipped sink rows, so that facing contacts never line up
+RES_PITCH   = 1.0
+RES_STRIPS  = 12
+RES_LENGTH  = 83.33    # twelve strips make l = 1000 um
+
+# Analog spines on the left, inputs outermost, so that no other track reaches
+# INP or INN, and the folding nodes apart. Logic spines run on the right, past
+# the far end of every row.
+LEFT  = ["INP", "VSS", "INN", "VDD", "F1", "IB", "F2", "VBP", "VCN", "TAIL", "A", "O1"]
+RIGHT = ["O2", "PDB", "PD", "OUT"]
+BOTTOM_PORTS = ["VDD", "VSS", "IB", "PD", "OUT"]
+TOP_PORTS    = ["INP", "INN"]
+PROBES       = ["A", "O1"]
+
+# Track order inside each band of a channel, F1 and F2 at its two ends. A VSS
+# track is added between INP and INN, which would otherwise couple the ramp
+# into the held input.
+RANK = ["F1", "INP", "INN", "IB", "VBP", "VCN", "A", "O1", "VSS", "VDD", "TAIL",
+        "O2", "PDB", "PD", "OUT", "F2"]
+SHIELD = ("INP", "VSS", "INN")
+
+kit.begin("comparator")
+
+
+def ring(x0, y0, x1, y1, tap):
+    """Tap ring with its sides a whole number of 10 nm long. The kit centres its
+    contacts on each side, and an odd length puts them off the grid."""
+    x1 = x0 + math.ceil((x1 - x0) / 0.01 - 1e-6) * 0.01
+    y1 = y0 + math.ceil((y1 - y0) / 0.01 - 1e-6) * 0.01
+    return tap_ring(x0, y0, x1, y1, tap)
+
+
+# ----------------------------------------------------------------------------
+# Cascode bias: XR1 as series strips between dummies, replica XM7 under the
+# strip that ends on VCR
+# ----------------------------------------------------------------------------
+class BiasArm:
+    def __init__(self):
+        self.replica = Mos("n", 2, 0.5, ["VSS", "VCR"], ["VCR"])
+        self.strips = ["dummy"] + ["active"] * RES_STRIPS + ["dummy"]
+        self.width = len(self.strips) * RES_PITCH + 2 * TAP_WIDTH + 2.0
+        self.res_y = TAP_WIDTH + RING_GAP + self.replica.height + 1.5
+        self.height = self.res_y + RES_LENGTH + 2 * RES_HEAD + 1.0 + TAP_WIDTH
+        self.up, self.down = [], ["VCN", "VSS"]
+
+    def draw(self, x, y, internal):
+        inner_x, inner_y = x + TAP_WIDTH, y + TAP_WIDTH
+        xs = [snap(inner_x + 1.0 + RES_PITCH / 2 + i * RES_PITCH) for i in range(len(self.strips))]
+        sy = y + self.res_y
+        heads = [res_strip(sx, sy, RES_LENGTH) for sx in xs]
+        top_y = sy + RES_LENGTH + 2 * RES_HEAD - 0.16
+        for layer, grow in (("npc", 0.095), ("psdm", 0.11), ("rpm", 0.2)):
+            rect(layer, xs[0] - 0.175 - grow, sy - grow, xs[-1] + 0.175 + grow, top_y + grow)
+        pins = [ring(inner_x, inner_y, x + self.width - TAP_WIDTH, y + self.height - TAP_WIDTH, "ptap")]
+
+        # dummies to the ring, active strips in series from VCN down to VCR
+        for i in (0, len(xs) - 1):
+            rect("li", xs[i] - 0.095, inner_y - 0.2, xs[i] + 0.095, heads[i][0])
+            rect("li", xs[i] - 0.095, heads[i][1], xs[i] + 0.095, y + self.height - TAP_WIDTH + 0.2)
+        for i in range(1, RES_STRIPS):
+            end = 1 if i % 2 else 0
+            rect("met1", xs[i], heads[i][end] - 0.25, xs[i + 1], heads[i][end] + 0.25)
+        pins.append(("VCN", xs[1], sy + 0.03, "down"))
+
+        # replica diode, its drain under the last active strip
+        last = xs[RES_STRIPS]
+        mos = self.replica
+        base = inner_y + RING_GAP + 0.13
+        source, gate, drain = mos.draw(snap(last - mos.width + 0.145), snap(base), internal)
+        pad = gate[2]
+        rect("met1", gate[1] - 0.145, pad, last + 0.13, pad + 0.31)
+        rect("met1", last - 0.13, drain[2] - 0.2, last + 0.13, sy + 0.1)
+        rect("li", source[1] - 0.085, inner_y - 0.2, source[1] + 0.085, base + 0.3)
+        return pins
+
+
+# ----------------------------------------------------------------------------
+# Rows and groups
+# ----------------------------------------------------------------------------
+class Row:
+    """Devices from the left edge at a fixed pitch or packed, with a few
+    packed against the right edge."""
+
+    def __init__(self, items, pitch=None, shift=0.0, right=()):
+        self.items, self.pitch, self.shift, self.right = items, pitch, shift, list(right)
+        self.height = max(item.height for item in self.items + self.right)
+
+    def nets(self, way):
+        return {net for item in self.items + self.right for net in getattr(item, way)}
+
+    def draw(self, y):
+        pins, x = [], X0 + self.shift
+        for i, item in enumerate(self.items):
+            if self.pitch:
+                x = X0 + self.shift + i * self.pitch
+            pins += item.draw(snap(x), snap(y), set())
+            self.end = snap(x) + item.width
+            x = self.end + ITEM_GAP
+        x = X0 + WIDTH - sum(item.width for item in self.right) - ITEM_GAP * (len(self.right) - 1)
+        for item in self.right:
+            pins += item.draw(snap(x), snap(y), set())
+            self.end = snap(x) + item.width
+            x = self.end + ITEM_GAP
+        return pins
+
+
+def units(kind, w, l, drains, flip=False, shift=0.0, gate="IB", rail="VSS"):
+    """Repeated units on one gate net, one unit per drain net, dummies at both ends."""
+    dummy = Mos(kind, w, l, [rail, rail], [rail], flip=flip)
+    items = [dummy] + [Mos(kind, w, l, [rail, net], [gate], flip=flip) for net in drains] + [dummy]
+    return Row(items, pitch=items[0].width + UNIT_GAP, shift=shift)
+
+
+def n_small(nets, gates, w=0.42, flip=False):
+    return Mos("n", w, 0.5, nets, gates, flip=flip)
+
+
+def p_small(nets, gates, w=0.42, flip=False):
+    return Mos("p", w, 0.5, nets, gates, flip=flip)
+
+
+# Power-down clamps beside their analog nets, the two inverters at the right
+# end under the logic spines. The n row is flipped, so that its PD gates get a
+# channel of their own.
+LOGIC_N = Row([n_small(["F1", "VSS", "F2"], ["PD", "PD"], flip=True),
+               n_small(["TAIL", "VSS", "IB"], ["PD", "PD"], flip=True),
+               n_small(["VCN", "VSS"], ["PD"], flip=True)],
+              right=[n_small(["PDB", "VSS", "OUT"], ["PD", "O2"], flip=True)])
+LOGIC_P = Row([p_small(["A", "VDD", "O1"], ["PDB", "PDB"]),
+               p_small(["VBP", "VDD"], ["PDB"])],
+              right=[p_small(["O2", "VDD"], ["PDB"]),
+                     p_small(["PDB", "VDD", "OUT"], ["PD", "O2"], w=0.84)])
+
+# mirror load as ABBA fingers between dummies, gain stage beside it
+load_dummy = Mos("p", 1, 2, ["VDD", "VDD"], ["VDD"])
+LOAD = Row([load_dummy, Mos("p", 1, 2, ["A", "VDD", "O1", "VDD", "A"], ["A"] * 4), load_dummy,
+            Mos("p", 1, 0.5, ["VDD", "O2"], ["O1"])])
+
+CASCODES = Row([Mos("n", 2, 0.5, ["A", "F1"], ["VCN"]), Mos("n", 2, 0.5, ["F2", "O1"], ["VCN"])])
+
+# Folding sinks and the other W/L = 0.67/8 units, bottom row first: A on F1,
+# B on F2, I the IB diodes, V the VBP branch, O the gain-stage sinks. The O
+# units stay in the bottom row at the logic end, away from the folding nodes.
+SINK_DRAIN = {"A": "F1", "B": "F2", "I": "IB", "V": "VBP", "O": "O2"}
+SINK_PLAN = [("IIOOO", False), ("BAVAB", False), ("ABABA", True), ("BABAB", False), ("ABIBA", True)]
+SINKS = [units("n", 0.67, 8, [SINK_DRAIN[c] for c in plan], flip=flip, shift=ROW_SHIFT if flip else 0.0)
+         for plan, flip in SINK_PLAN]
+
+# input pair ABBA, two fingers a side
+pair_dummy = Mos("plvt", 4, 0.35, ["VDD", "VDD"], ["VDD"])
+PAIR = Row([pair_dummy, Mos("plvt", 4, 0.35, ["F1", "TAIL", "F2", "TAIL", "F1"], ["INP", "INN", "INN", "INP"]),
+            pair_dummy])
+
+# tail units with XM5 and XM6 in the middle
+TAIL_GATES = ["VBP"] * 14
+tail_units = [Mos("p", 8, 2, ["VDD", "TAIL"], [gate], flip=True) for gate in TAIL_GATES]
+tail_dummy = Mos("p", 8, 2, ["VDD", "VDD"], ["VDD"], flip=True)
+bias_units = [Mos("p", 8, 2, ["VDD", net], ["VBP"], flip=True) for net in ("VBP", "VCN")]
+TAIL_ROW = [tail_dummy] + tail_units[:7] + bias_units + tail_units[7:] + [tail_dummy]
+TAIL = Row(TAIL_ROW, pitch=tail_dummy.width + UNIT_GAP)
+
+# each group: tap, rows bottom up, blocks beside it on the left
+GROUPS = [
+    ("ptap", [LOGIC_N], []),
+    ("ntap", [LOGIC_P], [BiasArm()]),
+    ("ntap", [LOAD], []),
+    ("ptap", [CASCODES], []),
+    ("ptap", SINKS, []),
+    ("ntap", [PAIR], []),
+    ("ntap", [TAIL], []),
+]
+
+# ----------------------------------------------------------------------------
+# Columns
+# ----------------------------------------------------------------------------
+SIDE_X = 0.0
+side_width = max((block.width for tap, rows, side in GROUPS for block in side), default=0.0)
+spine_x = {net: snap(SIDE_X + side_width + 3.0 + i * SPINE_PITCH) for i, net in enumerate(LEFT)}
+X0 = max(spine_x.values()) + 3.0
+WIDTH = SINKS[0].pitch * len(SINKS[0].items) - UNIT_GAP
+right_x = X0 + WIDTH + ROW_SHIFT + RING_GAP + TAP_WIDTH + 3.0
+spine_x.update({net: snap(right_x + i * SPINE_PITCH) for i, net in enumerate(RIGHT)})
+spine_y = {net: [] for net in spine_x}
+channels_of = {}
+
+
+def channel(y, pins):
+    """met2 tracks: nets rising from below, nets met from both sides, nets from above."""
+    rising = {p[0] for p in pins if p[3] == "up"}
+    falling = {p[0] for p in pins if p[3] == "down"}
+    order = [net for band in (rising - falling, rising & falling, falling - rising)
+             for net in sorted(band, key=RANK.index)]
+    first, shield, second = SHIELD
+    if first in order and second in order and shield not in order:
+        order.insert(order.index(first) + 1, shield)
+    track_y = {net: y + (i + 1) * TRACK_PITCH for i, net in enumerate(order)}
+
+    # A stub rising past a track that a stub from above reaches would short them.
+    for net, x, _, way in pins:
+        for other, x_other, _, way_other in pins:
+            if way == "up" and way_other == "down" and net != other and abs(x - x_other) < 0.45:
+                assert track_y[net] < track_y[other] - 0.45, (net, other, round(x, 3))
+
+    for net, x, start, way in pins:
+        ty = track_y[net]
+        rect("met1", x - STUB / 2, start, x + STUB / 2, ty + 0.16 if way == "up" else ty - 0.16)
+        square("via1", x, ty, 0.15)
+    reach = {}
+    for net, x, _, _ in pins:
+        reach.setdefault(net, []).append(x)
+    reach.setdefault(shield, reach.get(first, []) + reach.get(second, []))
+    for net, ty in track_y.items():
+        xs = reach[net]
+        channels_of.setdefault(net, []).append(y)
+        if net in spine_x:
+            xs.append(spine_x[net])
+            square("via2", spine_x[net], ty, 0.2)
+            spine_y[net].append(ty)
+        rect("met2", min(xs) - 0.25, ty - TRACK / 2, max(xs) + 0.25, ty + TRACK / 2)
+
+
+def channel_height(nets):
+    shields = int(SHIELD[0] in nets and SHIELD[2] in nets and SHIELD[1] not in nets)
+    return 1.0 + (len(nets) + shields + 1) * TRACK_PITCH
+
+
+# ----------------------------------------------------------------------------
+# Groups bottom up, each in its own tap ring
+# ----------------------------------------------------------------------------
+y, rising = 0.0, []
+for tap, rows, side in GROUPS:
+    rail = "VDD" if tap == "ntap" else "VSS"
+    below = {p[0] for p in rising} | rows[0].nets("down") | {rail}
+    below |= {net for block in side for net in block.down}
+    channels = [(y, list(rising))]
+    y += channel_height(below)
+    ring_y = y
+    for block in side:
+        channels[0][1].extend(block.draw(snap(SIDE_X), snap(ring_y + 0.5), set()))
+    y += TAP_WIDTH + RING_GAP
+    right = X0
+    for k, row in enumerate(rows):
+        if k:
+            channels.append((y, [p for p in pins if p[3] == "up"]))
+            y += channel_height(rows[k - 1].nets("up") | row.nets("down"))
+        pins = row.draw(y)
+        channels[-1][1].extend(p for p in pins if p[3] == "down")
+        right = max(right, row.end)
+        y += row.height
+    channels[0][1].append(ring(X0 - RING_GAP, ring_y + TAP_WIDTH, right + RING_GAP, y + 0.45, tap))
+    for channel_y, channel_pins in channels:
+        channel(channel_y, channel_pins)
+    rising = [p for p in pins if p[3] == "up"]
+    y += 0.45 + TAP_WIDTH
+channel(y, rising)
+
+for net, found in channels_of.items():
+    assert net in spine_x or len(found) == 1, net
+
+# ----------------------------------------------------------------------------
+# Spines, guard ring, ports at the edges
+# ----------------------------------------------------------------------------
+for net, x in spine_x.items():
+    ys = spine_y[net]
+    rect("met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+
+box = kit.top.dbbox()
+gx0, gy0, gx1, gy1 = box.left - 1.5, box.bottom - 1.5, box.right + 1.5, box.top + 1.5
+ring(gx0, gy0, gx1, gy1, "ptap")
+vss_x = spine_x["VSS"]
+square("mcon", vss_x, gy0 - TAP_WIDTH / 2, 0.17)
+stack(vss_x, gy0 - TAP_WIDTH / 2, 1, 3)
+
+bottom, top = gy0 - TAP_WIDTH - 1.0, gy1 + TAP_WIDTH + 1.0
+for net in BOTTOM_PORTS:
+    x = spine_x[net]
+    rect("met3", x - 0.2, bottom, x + 0.2, min(spine_y[net]))
+    kit.label(net, x, bottom + 0.2)
+for net in TOP_PORTS:
+    x = spine_x[net]
+    rect("met3", x - 0.2, max(spine_y[net]), x + 0.2, top)
+    kit.label(net, x, top - 0.2)
+for net in PROBES:
+    kit.label(net, spine_x[net], min(spine_y[net]))
+kit.finish(OUT)
