@@ -18,14 +18,16 @@ SPINE_PITCH = 1.0
 ITEM_GAP    = 1.0
 UNIT_GAP    = 0.7      # between repeated units, clear of implant spacing
 ROW_SHIFT   = 0.5      # flipped sink rows, so that facing contacts never line up
+LOGIC_GAP   = 3.0      # inverters past the end of the load row
 RES_PITCH   = 1.0
 RES_STRIPS  = 12
 RES_LENGTH  = 83.33    # twelve strips make l = 1000 um
 
 # Analog spines on the left, inputs outermost, so that no other track reaches
-# INP or INN, and the folding nodes apart. Logic spines run on the right, past
-# the far end of every row.
-LEFT  = ["INP", "VSS", "INN", "VDD", "F1", "IB", "F2", "VBP", "VCN", "TAIL", "A", "O1"]
+# INP or INN, and the folding nodes apart. Logic spines run on the right of the
+# short rows and end below the sinks. A and O1 stay in one channel and get no
+# spine.
+LEFT  = ["INP", "VSS", "INN", "VDD", "F1", "IB", "F2", "VBP", "VCN", "TAIL"]
 RIGHT = ["O2", "PDB", "PD", "OUT"]
 BOTTOM_PORTS = ["VDD", "VSS", "IB", "PD", "OUT"]
 TOP_PORTS    = ["INP", "INN"]
@@ -34,7 +36,7 @@ PROBES       = ["A", "O1"]
 # Track order inside each band of a channel, F1 and F2 at its two ends. A VSS
 # track is added between INP and INN, which would otherwise couple the ramp
 # into the held input.
-RANK = ["F1", "INP", "INN", "IB", "VBP", "VCN", "A", "O1", "VSS", "VDD", "TAIL",
+RANK = ["F1", "INP", "INN", "IB", "VBP", "VCN", "O1", "A", "VSS", "VDD", "TAIL",
         "O2", "PDB", "PD", "OUT", "F2"]
 SHIELD = ("INP", "VSS", "INN")
 
@@ -115,12 +117,43 @@ class Row:
             pins += item.draw(snap(x), snap(y), set())
             self.end = snap(x) + item.width
             x = self.end + ITEM_GAP
-        x = X0 + WIDTH - sum(item.width for item in self.right) - ITEM_GAP * (len(self.right) - 1)
+        x = EDGE - packed(self.right)
         for item in self.right:
             pins += item.draw(snap(x), snap(y), set())
             self.end = snap(x) + item.width
             x = self.end + ITEM_GAP
         return pins
+
+
+def packed(items):
+    return sum(item.width for item in items) + ITEM_GAP * (len(items) - 1)
+
+
+class Spacer:
+    def __init__(self, width):
+        self.width, self.height, self.up, self.down = width, 0.0, [], []
+
+    def draw(self, x, y, internal):
+        return []
+
+
+class Diode:
+    """A flipped strip whose gates are strapped on met1, under the diffusion,
+    to every contact of its first net; only the first of those is a pin."""
+
+    def __init__(self, mos):
+        self.mos, self.width, self.height = mos, mos.width, mos.height
+        self.up, self.down = mos.up, []
+
+    def draw(self, x, y, internal):
+        pins = self.mos.draw(x, y, internal)
+        bar = next(p for p in pins if p[3] == "down")[2]
+        contacts = [p for p in pins if p[3] == "up"]
+        tied = [p for p in contacts if p[0] == contacts[0][0]]
+        rect("met1", tied[0][1] - 0.13, bar - 0.29, tied[-1][1] + 0.13, bar)
+        for net, px, py, way in tied:
+            rect("met1", px - 0.13, bar - 0.29, px + 0.13, py + 0.1)
+        return [p for p in contacts if p not in tied[1:]]
 
 
 def units(kind, w, l, drains, flip=False, shift=0.0, gate="IB", rail="VSS"):
@@ -139,29 +172,35 @@ def p_small(nets, gates, w=0.42, flip=False):
 
 
 # Power-down clamps beside their analog nets, the two inverters at the right
-# end under the logic spines. The n row is flipped, so that its PD gates get a
-# channel of their own.
+# end next to the logic spines. The n row is flipped, so that its PD gates get
+# a channel of their own.
 LOGIC_N = Row([n_small(["F1", "VSS", "F2"], ["PD", "PD"], flip=True),
                n_small(["TAIL", "VSS", "IB"], ["PD", "PD"], flip=True),
                n_small(["VCN", "VSS"], ["PD"], flip=True)],
               right=[n_small(["PDB", "VSS", "OUT"], ["PD", "O2"], flip=True)])
-LOGIC_P = Row([p_small(["A", "VDD", "O1"], ["PDB", "PDB"]),
-               p_small(["VBP", "VDD"], ["PDB"])],
-              right=[p_small(["O2", "VDD"], ["PDB"]),
+LOGIC_P = Row([p_small(["VBP", "VDD"], ["PDB"])],
+              right=[p_small(["O2", "VDD"], ["PDB"], flip=True),
                      p_small(["PDB", "VDD", "OUT"], ["PD", "O2"], w=0.84)])
 
-# mirror load as ABBA fingers between dummies, gain stage beside it
-load_dummy = Mos("p", 1, 2, ["VDD", "VDD"], ["VDD"])
-LOAD = Row([load_dummy, Mos("p", 1, 2, ["A", "VDD", "O1", "VDD", "A"], ["A"] * 4), load_dummy,
-            Mos("p", 1, 0.5, ["VDD", "O2"], ["O1"])])
+# Mirror load as ABBA fingers between the A clamp and the gain stage, then the
+# O1 clamp. Every contact on A or O1 faces the cascodes, so that both nets
+# close in the one channel between the two rows, A at the left end and O1 to
+# the right of it. Wiring on O1 lengthens the trip delay by about 10 ns for
+# each fF to ground and by twice that for each fF to A.
+LOAD = Row([p_small(["A", "VDD"], ["PDB"], flip=True),
+            Diode(Mos("p", 1, 2, ["A", "VDD", "O1", "VDD", "A"], ["A"] * 4, flip=True)),
+            Mos("p", 1, 0.5, ["VDD", "O2"], ["O1"]), p_small(["O1", "VDD"], ["PDB"], flip=True)])
 
-CASCODES = Row([Mos("n", 2, 0.5, ["A", "F1"], ["VCN"]), Mos("n", 2, 0.5, ["F2", "O1"], ["VCN"])])
+# cascodes under the load's A clamp and its O1 contact
+CASCODES = Row([Mos("n", 2, 0.5, ["F1", "A"], ["VCN"]), Spacer(3.08), Mos("n", 2, 0.5, ["O1", "F2"], ["VCN"])],
+               shift=0.5)
 
 # Folding sinks and the other W/L = 0.67/8 units, bottom row first: A on F1,
 # B on F2, I the IB diodes, V the VBP branch, O the gain-stage sinks. The O
-# units stay in the bottom row at the logic end, away from the folding nodes.
+# units stay in the bottom row under the logic spines, away from the folding
+# nodes.
 SINK_DRAIN = {"A": "F1", "B": "F2", "I": "IB", "V": "VBP", "O": "O2"}
-SINK_PLAN = [("IIOOO", False), ("BAVAB", False), ("ABABA", True), ("BABAB", False), ("ABIBA", True)]
+SINK_PLAN = [("OOOII", False), ("BAVAB", False), ("ABABA", True), ("BABAB", False), ("ABIBA", True)]
 SINKS = [units("n", 0.67, 8, [SINK_DRAIN[c] for c in plan], flip=flip, shift=ROW_SHIFT if flip else 0.0)
          for plan, flip in SINK_PLAN]
 
@@ -196,11 +235,11 @@ SIDE_X = 0.0
 side_width = max((block.width for tap, rows, side in GROUPS for block in side), default=0.0)
 spine_x = {net: snap(SIDE_X + side_width + 3.0 + i * SPINE_PITCH) for i, net in enumerate(LEFT)}
 X0 = max(spine_x.values()) + 3.0
-WIDTH = SINKS[0].pitch * len(SINKS[0].items) - UNIT_GAP
-right_x = X0 + WIDTH + ROW_SHIFT + RING_GAP + TAP_WIDTH + 3.0
+EDGE = X0 + packed(LOAD.items) + LOGIC_GAP
+right_x = EDGE + RING_GAP + TAP_WIDTH + 3.0
 spine_x.update({net: snap(right_x + i * SPINE_PITCH) for i, net in enumerate(RIGHT)})
 spine_y = {net: [] for net in spine_x}
-channels_of = {}
+channels_of, probe_at = {}, {}
 
 
 def channel(y, pins):
@@ -214,16 +253,25 @@ def channel(y, pins):
         order.insert(order.index(first) + 1, shield)
     track_y = {net: y + (i + 1) * TRACK_PITCH for i, net in enumerate(order)}
 
-    # A stub rising past a track that a stub from above reaches would short them.
+    # A stub rising past a track that a stub from above reaches would short
+    # them. Two close stubs of one net are joined at their track.
     for net, x, _, way in pins:
         for other, x_other, _, way_other in pins:
-            if way == "up" and way_other == "down" and net != other and abs(x - x_other) < 0.45:
+            if way != "up" or way_other != "down" or abs(x - x_other) >= 0.45:
+                continue
+            if net == other:
+                ty = track_y[net]
+                rect("met1", min(x, x_other) - STUB / 2, ty - 0.16, max(x, x_other) + STUB / 2, ty + 0.16)
+            else:
                 assert track_y[net] < track_y[other] - 0.45, (net, other, round(x, 3))
 
+    vias = {}
     for net, x, start, way in pins:
         ty = track_y[net]
         rect("met1", x - STUB / 2, start, x + STUB / 2, ty + 0.16 if way == "up" else ty - 0.16)
-        square("via1", x, ty, 0.15)
+        if all(abs(x - other) >= 0.45 for other in vias.setdefault(net, [])):
+            square("via1", x, ty, 0.15)
+            vias[net].append(x)
     reach = {}
     for net, x, _, _ in pins:
         reach.setdefault(net, []).append(x)
@@ -236,6 +284,20 @@ def channel(y, pins):
             square("via2", spine_x[net], ty, 0.2)
             spine_y[net].append(ty)
         rect("met2", min(xs) - 0.25, ty - TRACK / 2, max(xs) + 0.25, ty + TRACK / 2)
+        probe_at.setdefault(net, (min(xs), ty))
+
+
+def strap(pins, way, rail, ring_y):
+    """Rail pins that face their tap ring reach its li directly. A short met1
+    stub stays on each, for the contact's enclosure and area."""
+    kept = []
+    for net, x, y, pin_way in pins:
+        if pin_way == way and net == rail:
+            rect("li", x - 0.085, y, x + 0.085, ring_y)
+            rect("met1", x - STUB / 2, y, x + STUB / 2, y + (0.4 if way == "up" else -0.4))
+        else:
+            kept.append((net, x, y, pin_way))
+    return kept
 
 
 def channel_height(nets):
@@ -263,13 +325,15 @@ for tap, rows, side in GROUPS:
             channels.append((y, [p for p in pins if p[3] == "up"]))
             y += channel_height(rows[k - 1].nets("up") | row.nets("down"))
         pins = row.draw(y)
+        if k == 0:
+            pins = strap(pins, "down", rail, ring_y + TAP_WIDTH / 2)
         channels[-1][1].extend(p for p in pins if p[3] == "down")
         right = max(right, row.end)
         y += row.height
     channels[0][1].append(ring(X0 - RING_GAP, ring_y + TAP_WIDTH, right + RING_GAP, y + 0.45, tap))
     for channel_y, channel_pins in channels:
         channel(channel_y, channel_pins)
-    rising = [p for p in pins if p[3] == "up"]
+    rising = [p for p in strap(pins, "up", rail, y + 0.45 + TAP_WIDTH / 2) if p[3] == "up"]
     y += 0.45 + TAP_WIDTH
 channel(y, rising)
 
@@ -300,5 +364,5 @@ for net in TOP_PORTS:
     rect("met3", x - 0.2, max(spine_y[net]), x + 0.2, top)
     kit.label(net, x, top - 0.2)
 for net in PROBES:
-    kit.label(net, spine_x[net], min(spine_y[net]))
+    kit.label(net, *probe_at[net], "text2")
 kit.finish(OUT)
