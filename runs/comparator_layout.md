@@ -1,0 +1,158 @@
+# Comparator: drawn layout
+
+## 1. Design
+
+The comparator is drawn by `layout/comparator.py` from the kit devices of `layout/kit.py`, in
+seven groups stacked from the bottom up and the cascode bias apart on their left, each in its
+own tap ring. Every device of `spice/comparator.spice` is drawn at its schematic size, and the
+whole block sits inside a ptap guard ring on VSS. The arrangement of each group is listed in the
+table below.
+
+| Group (bottom up)       | Devices                              | Arrangement                                                   |
+|-------------------------|--------------------------------------|---------------------------------------------------------------|
+| Power-down n            | XM1, XM19, XM21 to XM25              | clamps at the left beside their analog nets, XM1 and XM19 at the right |
+| Power-down p            | XM2, XM20, XM26, XM29                | XM26 at the left, XM29, XM2 and XM20 at the right              |
+| Mirror load             | XM15, XM16, XM17, XM27, XM28         | XM15/XM16 as ABBA fingers, gates strapped to A under the strip, XM27 on its left, XM17 and XM28 on its right |
+| Cascodes                | XM13, XM14                           | XM13 under XM27, XM14 under the O1 contact of the load        |
+| Sinks                   | XM3a-c, XM4, XM11a-i, XM12a-i, XM18a-c | five rows of five units, dummies at both ends of each row     |
+| Input pair              | XM9, XM10                            | two fingers a side, ABBA, dummies at both ends                |
+| Tail                    | XM8a-n, XM5, XM6                     | one row of sixteen units, XM5 and XM6 in the middle, dummies at both ends |
+| Cascode bias (apart)    | XR1, XM7                             | twelve strips of 83.33 um between two dummy strips, XM7 under the strip that ends on VCR |
+
+The sink units are placed as below, bottom row first, with A on F1, B on F2, I the IB diodes, V
+the VBP branch and O the gain-stage sinks. F1 and F2 share the middle column as their centroid,
+and their centroids lie 0.11 of a row apart. Rows 3 and 5 are flipped and shifted by 0.5 um, so
+that facing contacts never line up. The O units stay in the bottom row, under the logic spines
+and away from the folding nodes.
+
+| Row | Units       |
+|-----|-------------|
+| 1   | O O O I I   |
+| 2   | B A V A B   |
+| 3   | A B A B A   |
+| 4   | B A B A B   |
+| 5   | A B I B A   |
+
+Nets between groups run on met2 tracks in the channel between two rows and on met3 spines. The
+analog spines run on the left with INP and INN outermost, so that no other track reaches them,
+and VSS runs between the two, as a spine and as a track beside their tracks. The logic spines
+(O2, PDB, PD, OUT) run to the right of the short rows and end below the sinks. A and O1 have no
+spine: every contact on them faces the channel between the load and the cascodes, where each net
+has one short track. Rail contacts that face their own ring reach it in li.
+
+## 2. Ports
+
+Every port is the end of its met3 spine at the block's edge, labelled on met3, as listed below.
+
+| Port              | Edge   | Layer |
+|-------------------|--------|-------|
+| VDD, VSS, IB      | bottom | met3  |
+| PD, OUT           | bottom | met3  |
+| INP, INN          | top    | met3  |
+
+A and O1 are labelled on their met2 tracks as well, so that the noise bench can probe them under
+a layout fault.
+
+## 3. Sign-off
+
+The sign-off of the drawn block was run on the tree of commit 256434a with
+
+```
+make -B gds
+nice -n 19 /usr/bin/time -f "%U %e" signoff run signoff/comparator.toml
+```
+
+and ended in SIGNOFF PASS in 72.9 CPU-seconds (27.0 s of wall time), with its reports in
+`build/signoff/comparator`. The results are given below.
+
+| Check  | Result | Figure                                               |
+|--------|--------|------------------------------------------------------|
+| drc    | pass   | KLayout deck and Magic, no errors                    |
+| lvs    | pass   |                                                      |
+| pex    | pass   | `comparator.wiring_fF` = 424.8 fF                    |
+| spec   | pass   | `comparator_range_drawn`, 1 V at tt, ss_cold, ff_hot |
+| faults | pass   | `comparator_replica_strap_open` caught by lvs        |
+
+The drawn block is 101.91 um x 116.95 um, and `comparator.area_um2` is 11,918 um2. The estimate
+of `runs/area.md` was 4,939 um2. The wiring on the sensitive nets, from the extracted netlist of
+the same tree, is given below.
+
+| Net      | Wiring (fF) | Note                        |
+|----------|------------:|-----------------------------|
+| O1       | 3.04        | 0.33 fF of it to A          |
+| A        | 5.61        |                             |
+| O2       | 11.83       |                             |
+| F1       | 46.06       | 5.07 fF between F1 and F2   |
+| F2       | 41.73       |                             |
+| VCN      | 31.56       |                             |
+| TAIL     | 52.94       |                             |
+| INP      | 6.82        | 1.66 fF between INP and INN |
+| INN      | 6.65        |                             |
+
+The range bench brings in the bias and track-and-hold schematics itself, as the V-to-I loop
+bench does for `signoff/ramp_gen.toml`. With those two blocks listed with `layout = ""`, the row
+was judged on the schematic and failed ("bias, track_hold has no layout yet; met on the
+schematic"). `signoff/adc.toml` drops the deck's copies of the cells it lists: its run of the
+bench at tt (`/tmp/cmpdraw/adc_range_tt`) holds one copy of each block and gives trip_ref_mv
+1.3189 and top_v 1. The note "decks with kit devices that are in no layout: comparator_range
+(50)" counts the devices of those two schematics and of the bench itself.
+
+## 4. Range row, extracted and schematic
+
+Each corner was run once on the extracted comparator and once with `--schematic`, with
+
+```
+nice -n 19 /usr/bin/time -f "%U %e" signoff sim signoff/comparator.toml comparator_range \
+    --corner CORNER [--schematic] --out /tmp/cmpdraw/final_{ext,sch}_CORNER
+```
+
+The bias and the track-and-hold are schematics in both. The figures are listed below.
+
+| Corner  | top_v extracted (V) | top_v schematic (V) | trip_ref_mv extracted | trip_ref_mv schematic | CPU extracted (s) | CPU schematic (s) |
+|---------|--------------------:|--------------------:|----------------------:|----------------------:|------------------:|------------------:|
+| tt      | 1                   | 1                   | 1.7567                | 1.3189                | 21.89             | 15.94             |
+| ss_cold | 1                   | 1                   | 1.7623                | 1.3086                | 21.63             | 14.34             |
+| ff_hot  | 1                   | 1                   | 1.6893                | 1.2756                | 19.87             | 15.47             |
+
+The trip spread over the input range is 0.087 to 0.100 mV extracted and 0.040 to 0.048 mV on the
+schematic, against the count of 0.893 mV that sets top_v.
+
+## 5. Trip delay
+
+`trip_ref_mv` is the ramp's excess over the held input when OUT trips at 0.5 V, close to the
+trip delay times the nominal slope of 8.93 mV/us. The extracted comparator trips 0.41 mV to 0.45
+mV later than its schematic, or 46 ns to 51 ns. The first drawn cut (commit 8837a4a,
+`/tmp/cmpdraw/first_ext_tt`) gave 2.641 mV at tt, 148 ns later than the schematic, with 10.77 fF
+on O1, 15.57 fF on A (3.85 fF of it to O1) and 18.96 fF on O2.
+
+The contribution of each net was found by removing its extracted capacitors from the tt deck and
+netlist of `/tmp/cmpdraw/final_ext_tt`, run at the 0.5 V level alone (`/tmp/cmpdraw/exp`). With
+no wiring capacitance the trip comes at 1.276 mV. Removing O1's capacitors takes 0.29 mV off,
+O2's 0.13 mV, F2's 0.07 mV and A's 0.06 mV. Wiring on O1 costs about 10 ns for each fF to ground
+and about twice that for each fF to A, because A drives the mirror that loads O1.
+
+The model benches of `signoff/adc.toml` read the trip delay from their own block run, and the
+width of the first code narrows by one input step of an eighth of a count for each 12.5 ns of
+added delay (`runs/comparator_power.md`). Once `signoff/adc.toml` simulates the extracted
+comparator, the model's DNL (0.475 LSB at ss_cold on the schematic) is therefore expected to
+rise by about 0.5 LSB, unless the delay is recovered.
+
+## 6. Planted faults
+
+`tests/faults/comparator_replica_strap_open.patch` leaves out the met1 strap that joins XM7's
+drain to its gate and to the last strip of XR1. The sign-off of section 3 caught it by lvs, with
+19 nets in the layout against 17 in the schematic.
+
+`tests/faults/comparator_tail_off.patch` ties the gates of XM8d to XM8n to VDD in the schematic
+and turns the same eleven units off in the layout. On a patched copy (`/tmp/cmpdraw/tailcopy`,
+after `make -B gds`), `signoff extract signoff/comparator.toml comparator` still matches. The
+noise was run with a configuration that includes `signoff/comparator.toml` and adds the
+`comparator_noise` bench of `signoff/adc.toml` with its post step, and the bias as a schematic
+(`/tmp/cmpdraw/noise.toml`). The extracted comparator's noise is given below, clean in
+`/tmp/cmpdraw/noise_clean2` and patched in `/tmp/cmpdraw/noise_tail2`.
+
+| Corner  | noise_mv clean | noise_mv with the fault | Limit (mV) |
+|---------|---------------:|------------------------:|-----------:|
+| tt      | 0.1529         | 0.5132                  | 0.25       |
+| ss_cold | 0.1514         | 0.5169                  | 0.25       |
+| ff_hot  | 0.1565         | 0.5120                  | 0.25       |
