@@ -63,6 +63,9 @@ save v(ramp) v(rst) v(vlow) v(hold) v(vin) v(trk) v(cmp_b) v(pd) i(vsense)
 
 * tolerances of the ramp bench
 option trtol=15 klu
+* Every figure is read below 0.9 V, so the run ends just past it. RAMP sits
+* higher in power-down, so the stop waits for the reset's release.
+stop when v(ramp) > 0.905 when v(rst) < 0.9
 tran 20n $&stop_s 0 100n
 wrdata ramp_params.txt v(ramp) v(rst) v(vlow) v(hold) v(vin) v(trk) v(cmp_b) v(pd) i(vsense)
 .endc
