@@ -55,8 +55,7 @@ the analog blocks yet.
 Every row of the specification is met in one whole sign-off run, stretch rows included.
 The whole macro draws 43.8 uW at tt in continuous mode, the controller's share measured on
 its routed netlist under the activity of a conversion sequence, and in auto power-down mode
-6.9 uW at 1 kS/s and 4.6 uW at 100 S/s (section 4). The areas of the bias, ladder, track-and-hold and comparator are
-estimated from their devices.
+6.9 uW at 1 kS/s and 4.6 uW at 100 S/s (section 4). Every analog block is drawn and simulated from its extracted layout.
 
 2. Pins and operation
 ---------------------
@@ -659,53 +658,42 @@ typical view, about 37 nA, and its leakage at ff_hot has not been estimated.
 5. Area
 -------
 
-The area of each block is listed in the table below. The undrawn analog blocks are
-estimated by ``tools/device_area.py`` from the devices of their schematics (MOS w x l
-doubled for diffusion and contacts, MIM w x l, res_high_po body), scaled by 4.22, the
-ratio of the drawn ramp generator to its own device area (``runs/area.md``, section 4).
+Every analog block is drawn, and its area is the bounding box of its layout, as the block's
+own sign-off reports it (``runs/area.md``, section 5). The layouts are shown in
+``doc/img/*_layout.png``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 18 32
+   :widths: 40 20 40
 
    * - Block
      - Area (um2)
-     - Basis
      - Source
    * - Ramp generator, 193.12 um x 352.50 um
      - 68,075
-     - drawn
-     - layout, run e869b29
-   * - Bias
-     - 2,297
-     - estimated
-     - device area
-   * - Ladder
-     - 3,682
-     - estimated
-     - device area
-   * - Track-and-hold
-     - 16,807
-     - estimated
-     - device area, likely high by up to 2 times
-   * - Comparator
-     - 4,939
-     - estimated
-     - device area
+     - layout, ``signoff/ramp_gen.toml``
+   * - Bias, 75.77 um x 98.17 um
+     - 7,438
+     - layout, ``signoff/bias.toml``
+   * - Ladder, 36.86 um x 80.41 um
+     - 2,964
+     - layout, ``signoff/ladder.toml``
+   * - Track-and-hold, 86.67 um x 73.07 um
+     - 6,333
+     - layout, ``signoff/track_hold.toml``
+   * - Comparator, 101.91 um x 116.95 um
+     - 11,918
+     - layout, ``signoff/comparator.toml``
    * - Controller core, 74.98 um x 73.44 um
      - 5,507
-     - placed and routed
-     - flow, run df4535c
+     - placed and routed, flow run df4535c
    * - Blocks together
-     - about 101,300
-     - estimated
+     - 102,235
      -
 
-The track-and-hold is almost all MIM, which packs closer than the ramp generator's mix of
-devices, dummies and routing. A C_H array drawn like C_R would take about 9,700 um2 before
-its switches. The controller's core is placed at 40 % utilisation, and the flow adds a
-2 um margin around it. The sum holds no top-level routing, because the macro has no
-top-level layout yet.
+The controller's core is placed at 40 % utilisation, and the flow adds a 2 um margin around
+it. The sum holds no top-level routing, because the analog blocks are not yet joined in a
+drawn top level.
 
 6. Typical curves
 -----------------

@@ -391,3 +391,50 @@ given for each.
    its 0.5 LSB stretch row. The gain stage has its full IB_COMP again, paid for with one
    tail unit, the delay is 156 ns and the DNL 0.37 LSB. The comparator draws 6.64 uA at
    tt, 0.14 uA over its budget, because the 6.20 uA version would have missed that row.
+
+2.53 Contacts off the grid in tap rings
+   ``tap_ring`` centres its contacts along each side, so a ring whose side is an odd
+   multiple of 5 nm long put contacts half a grid step off, and snapping made them
+   0.165 um wide (licon.1, licon.3). The bias, comparator and ladder scripts round their
+   ring boxes to 10 nm, or to 0.1 um for the outer guard rings.
+
+2.54 Bias start-up slowed by its wiring
+   The first bias layout ran the start-up nets on spine lines with 11 to 14 fF each and vng
+   beside vpg (13.6 fF), and the extracted start-up took 7.29 us at ss_cold against 4.07 us
+   on the schematic. The start-up rows now face each other across one channel, so kick, su1
+   and su2 are short local tracks and vng runs beside VSS, and it takes 5.65 us.
+
+2.55 Minimum metal area at rail contacts
+   Tying the source contacts of narrow devices to their tap rings in li left the met1 over
+   a w = 0.42 um contact at 0.075 um2, under met1.6. Each such contact keeps a met1 stub of
+   0.4 to 0.45 um in the bias, comparator and track-and-hold layouts.
+
+2.56 Track-and-hold droop from the input wiring
+   The first track-and-hold layout had 0.49 fF between VIN and HOLD through XM3's adjacent
+   contacts and the VIN via stack, and the extracted droop was 0.057 count at tt against
+   0.008 on the schematic. The VIN riser now stands left of XM3 and the switch's VIN
+   contacts carry li only out to a met1 jog, which leaves 0.32 fF and 0.040 count.
+
+2.57 Ladder cuts on a 2.5 nm grid
+   Centring the 47.5 um half strips of the bottom segment and the ring's odd height put
+   the head contacts and vias on a 2.5 nm grid, and snapping made them narrow (licon.3,
+   ct.1_b, via.1a). The strip offset is rounded to 10 nm and the ring's top to 0.1 um.
+
+2.58 The ramp generator's schematic in the ladder's sign-off
+   With the ramp generator as its schematic, the ramp bench of ``signoff/ladder.toml``
+   refused every run, because RAMP fell by 0.21 V in one step at the reset release. The
+   schematic has no capacitance on VLOW, while the drawn C_R has some 2 pF there from its
+   screen plane. The ladder's configuration runs the ramp bench on the drawn ramp generator.
+
+2.59 Blocks without a layout in a block's own sign-off
+   With the undrawn blocks of a bench listed as cells without a layout, signoff judged the
+   drawn block's row on the schematic and the sign-off failed. The block benches bring in
+   those schematics with ``.include`` instead. Where ``signoff/adc.toml`` lists the blocks,
+   its netlist comes first and ngspice keeps the first definition of each subcircuit.
+
+2.60 Comparator trip delay from its output wiring
+   The first comparator layout ran O1, A and O2 through the spines (O1 10.8 fF, A 15.6 fF,
+   O2 19 fF), and the comparator_range trip point moved from 1.32 mV on the schematic to
+   2.64 mV, some 148 ns of extra delay. A and O1 now close in one channel between the load
+   and the cascodes, the gain stage and its clamps sit beside the load, and the trip point
+   is 1.76 mV (O1 3.0 fF, A 5.6 fF, O2 11.8 fF).

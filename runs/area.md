@@ -73,3 +73,25 @@ on the netlists of commit 09d092e, which gives a ratio of 4.22 and the estimates
 The ladder grew with its longer units and the comparator with its longer R1 and its
 repeated tail and sink units. The ratio fell with the more compact ramp generator, which
 lowers every estimate a little.
+
+## 5. Every analog block drawn
+
+The bias, ladder, track-and-hold and comparator are now drawn (`layout/*.py`), so every analog
+area is a drawn bounding box, as `CELL.area_um2` of each block's own `signoff run`. The records of
+each layout are `runs/bias_layout.md`, `runs/ladder_layout.md`, `runs/track_hold_layout.md` and
+`runs/comparator_layout.md`. The estimates of section 4 are given beside them.
+
+| Block          | Drawn (um x um)   | Drawn (um2) | Estimate (um2) | Drawn / estimate |
+|----------------|-------------------|------------:|---------------:|-----------------:|
+| ramp_gen       | 193.12 x 352.50   |      68,075 |         68,075 |             1.00 |
+| bias           | 75.77 x 98.17     |       7,438 |          2,297 |             3.24 |
+| ladder         | 36.86 x 80.41     |       2,964 |          3,682 |             0.81 |
+| track_hold     | 86.67 x 73.07     |       6,333 |         16,807 |             0.38 |
+| comparator     | 101.91 x 116.95   |      11,918 |          4,939 |             2.41 |
+| Analog, total  |                   |      96,728 |         95,800 |             1.01 |
+
+The ratio of section 1 holds for the sum but not for each block. The track-and-hold is a 2 x 2
+MIM array on one plate with its switch beside it, so it has little besides its capacitor, while
+the bias and comparator are many small devices, each group in its own tap ring, with their long
+resistors setting one side (R1 of the bias at 83 um, R1 of the comparator as strips of 1000 um in
+all).
