@@ -591,3 +591,74 @@ The model benches' own block runs show in `model_linearity` and `model_sndr`, wh
 run, about 2.6 times slower, the shared run's benches would have taken about 640 s, so the
 own block runs cost some 1170 s, about 20 CPU-minutes here and 7.5 at the speed of the run
 of commit 5f27c2a, against the 4.4 CPU-minutes estimated at review.
+
+## 12. Every analog block drawn
+
+### 12.1 Whole sign-off run before the four layouts
+
+The run below is `bash .ci/run` on a clean clone of commit aa3cd1b with the shared folder beside
+it and an empty home, started at 12:15 on 2026-12-26. Three layout jobs ran beside it at
+`nice -n 19`, with at most two processes each, and the yardstick deck of section 11.2 took
+123 CPU-s alone at 12:12 (`/tmp/pwr/yard_1212`, 31,310 time points), against 113 s and 177 s
+before. Both configurations ended in SIGNOFF PASS with every planted fault caught, in 2009 s of
+wall time and 234 CPU-minutes of user time (1.9 of system time).
+
+| Bench            | Runs | Seconds | Each (s) |
+|------------------|-----:|--------:|---------:|
+| ramp_inl         |  123 |    9842 |       80 |
+| pd_current       |    3 |    1075 |      358 |
+| auto_convert     |    3 |     661 |      220 |
+| model_linearity  |    3 |     641 |      214 |
+| adc_convert      |    3 |     590 |      197 |
+| model_agreement  |    3 |     588 |      196 |
+| model_sndr       |    3 |     533 |      178 |
+| macro_power      |    1 |     295 |      295 |
+| wakeup           |    3 |     266 |       89 |
+| logic_flow       |    1 |     156 |      156 |
+
+The seconds are each run folder's time from its netlist to its last file. A model bench runs
+its block decks, and `model_agreement` also its whole-circuit conversion, at once, so their CPU
+time is up to twice the folder time: `model_agreement` at tt simulated 235 s of conversion and
+172 s of ramp beside each other (`/tmp/pwr/int5_tt`). The ramp bench's 120 mismatch runs alone
+take some 160 CPU-minutes at this speed, four fifths of the budget.
+
+### 12.2 The ramp bench on extracted neighbours
+
+A nominal ramp run at tt with all five blocks extracted took 96.9 CPU-s alone (`signoff sim
+signoff/adc.toml ramp_inl --corner tt --samples 0 --out /tmp/pwr/ramp_all_tt`, 34,432 time
+points), against 89 s of folder time for the same run in the sign-off run of section 12.1 with
+the ramp generator alone extracted (34,427 time points). The extracted comparator brings the
+largest share, with its own wiring and the end dummies of its groups.
+
+### 12.3 Solver settings tried on the ramp bench
+
+The nominal tt ramp run of section 12.1 was repeated from its own folder (`/tmp/pwr/prof`) with
+one change each. The repeats shared the machine, so only their time points and figures are
+compared. The baseline read 0.27957 mV and 888.054 counts in 34,427 time points.
+
+| Change                                   | Time points | INL (mV) | High count | Kept |
+|------------------------------------------|------------:|---------:|-----------:|------|
+| `chgtol=1e-13`                           |      29,974 |  0.30192 |    888.054 | no   |
+| `method=gear`                            |      56,034 |  0.29212 |    888.052 | no   |
+| `method=gear chgtol=1e-13`               |      33,314 |  0.26935 |    888.043 | no   |
+| `bypass=1`                               |      34,427 |  3.07405 |    838.056 | no   |
+| sine clock source, no edge breakpoints   |       1,242 |     none |       none | no   |
+| no comparator on RAMP                    |      34,427 |  0.21513 |    887.071 | no   |
+
+On the all-extracted run of section 12.2 (`/tmp/pwr/prof2`, 34,432 points, 0.28175 mV,
+887.068 counts) a truncation factor of 25 took 32,170 points (0.27507 mV), 40 took 29,979
+(0.27608 mV), and 25 with `chgtol=1e-13` 28,954 (0.27886 mV, 888.057 counts).
+
+A coarser charge tolerance moves the INL by 0.022 mV for a tenth fewer points, device bypass
+breaks the ramp, and a sine clock lets the step grow past the clock edges so that the leg
+never switches. The comparator adds 0.065 mV of INL and a count to the high end point, through
+its kick on RAMP when it trips, so it stays as the ramp's load. The truncation factors were
+refused in section 8 for moving the ff_hot INL by a tenth of its margin. None of these was
+kept.
+
+### 12.4 The model's block run
+
+The model's ramp deck (`model/ramp_params.sp`) now stops once the ramp passes 0.905 V after the
+reset's release, at 103.5 us in place of 110 us at tt. Every parameter, the INL profile and
+the DNL of `model_linearity` at tt are the same to every digit (`/tmp/pwr/int5_tt` against
+`/tmp/pwr/ml_stop`), and the nine block runs of a sign-off run take some 90 CPU-s less.
