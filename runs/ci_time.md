@@ -627,8 +627,8 @@ take some 160 CPU-minutes at this speed, four fifths of the budget.
 A nominal ramp run at tt with all five blocks extracted took 96.9 CPU-s alone (`signoff sim
 signoff/adc.toml ramp_inl --corner tt --samples 0 --out /tmp/pwr/ramp_all_tt`, 34,432 time
 points), against 89 s of folder time for the same run in the sign-off run of section 12.1 with
-the ramp generator alone extracted (34,427 time points). The extracted comparator brings the
-largest share, with its own wiring and the end dummies of its groups.
+the ramp generator alone extracted (34,427 time points). The share of each block was not
+measured.
 
 ### 12.3 Solver settings tried on the ramp bench
 
