@@ -4,7 +4,7 @@
 import math
 
 import kit
-from kit import Mos, RES_HEAD, STUB, TAP_WIDTH, rect, res_strip, snap, square, stack, tap_ring
+from kit import Mos, RES_HEAD, SD_END, STUB, TAP_WIDTH, rect, res_strip, snap, square, stack, tap_ring
 
 OUT = "build/gds/comparator.gds"
 
@@ -14,8 +14,11 @@ OUT = "build/gds/comparator.gds"
 RING_GAP    = 0.6      # device to tap ring
 TRACK       = 0.3      # met2 track width
 TRACK_PITCH = 0.8
+TRACK_SPARE = 0.2      # above a channel's last track
 SPINE_PITCH = 1.0
 ITEM_GAP    = 1.0
+CLOSE_GAP   = 0.3      # between the load's own devices, to keep O1 and A short
+SOURCE_JOG  = 0.06     # cascode source stub, clear of the gate contact's met1
 UNIT_GAP    = 0.7      # between repeated units, clear of implant spacing
 ROW_SHIFT   = 0.5      # flipped sink rows, so that facing contacts never line up
 LOGIC_GAP   = 3.0      # inverters past the end of the load row
@@ -31,7 +34,9 @@ LEFT  = ["INP", "VSS", "INN", "VDD", "F1", "IB", "F2", "VBP", "VCN", "TAIL"]
 RIGHT = ["O2", "PDB", "PD", "OUT"]
 BOTTOM_PORTS = ["VDD", "VSS", "IB", "PD", "OUT"]
 TOP_PORTS    = ["INP", "INN"]
-PROBES       = ["A", "O1"]
+LOCAL        = ("A", "O1")
+BAR          = 0.26    # met1 bar of A and O1
+BAR_LIFT     = 1.9     # bars over the load's ring, away from the mirror's gates
 
 # Track order inside each band of a channel, F1 and F2 at its two ends. A VSS
 # track is added between INP and INN, which would otherwise couple the ramp
@@ -102,8 +107,9 @@ class Row:
     """Devices from the left edge at a fixed pitch or packed, with a few
     packed against the right edge."""
 
-    def __init__(self, items, pitch=None, shift=0.0, right=()):
+    def __init__(self, items, pitch=None, shift=0.0, right=(), gap=ITEM_GAP, implant=None):
         self.items, self.pitch, self.shift, self.right = items, pitch, shift, list(right)
+        self.gap, self.implant = gap, implant
         self.height = max(item.height for item in self.items + self.right)
 
     def nets(self, way):
@@ -116,7 +122,13 @@ class Row:
                 x = X0 + self.shift + i * self.pitch
             pins += item.draw(snap(x), snap(y), set())
             self.end = snap(x) + item.width
-            x = self.end + ITEM_GAP
+            x = self.end + self.gap
+
+        # Devices closer than the implant spacing share one implant box.
+        if self.implant:
+            spans = [diffusion(item) for item in self.items]
+            rect(self.implant, X0 + self.shift - 0.125, y + min(low for low, _ in spans) - 0.125,
+                 self.end + 0.125, y + max(high for _, high in spans) + 0.125)
         x = EDGE - packed(self.right)
         for item in self.right:
             pins += item.draw(snap(x), snap(y), set())
@@ -125,16 +137,15 @@ class Row:
         return pins
 
 
-def packed(items):
-    return sum(item.width for item in items) + ITEM_GAP * (len(items) - 1)
+def diffusion(item):
+    """Lower and upper edge of an item's diffusion above its row's base."""
+    mos = getattr(item, "mos", item)
+    low = mos.height - 0.13 - mos.w if mos.flip else 0.0
+    return low, low + mos.w
 
 
-class Spacer:
-    def __init__(self, width):
-        self.width, self.height, self.up, self.down = width, 0.0, [], []
-
-    def draw(self, x, y, internal):
-        return []
+def packed(items, gap=ITEM_GAP):
+    return sum(item.width for item in items) + gap * (len(items) - 1)
 
 
 class Diode:
@@ -156,6 +167,25 @@ class Diode:
         return [p for p in contacts if p not in tied[1:]]
 
 
+class Cascode:
+    """Cascode whose drain contact faces the load below and whose source
+    contact faces the sinks above, so that F1 and F2 stay out of the channel
+    that A and O1 close in."""
+
+    def __init__(self, drain, source):
+        self.mos = Mos("n", 2, 0.5, [drain, source], ["VCN"])
+        self.width, self.height = self.mos.width, self.mos.height
+        self.up, self.down = ["VCN", source], []
+
+    def draw(self, x, y, internal):
+        mos = self.mos
+        source = mos.nets[1]
+        pins = mos.draw(x, y, {source})
+        net, px, top, _ = mos.contact(x + mos.width - mos.sd[-1] / 2, source)
+        rect("met1", px - STUB / 2, top - 0.3, px + SOURCE_JOG + STUB / 2, top)
+        return pins + [(net, px + SOURCE_JOG, top, "up")]
+
+
 def units(kind, w, l, drains, flip=False, shift=0.0, gate="IB", rail="VSS"):
     """Repeated units on one gate net, one unit per drain net, dummies at both ends."""
     dummy = Mos(kind, w, l, [rail, rail], [rail], flip=flip)
@@ -173,27 +203,31 @@ def p_small(nets, gates, w=0.42, flip=False):
 
 # Power-down clamps beside their analog nets, the two inverters at the right
 # end next to the logic spines. The n row is flipped, so that its PD gates get
-# a channel of their own.
+# a channel of their own, all but the output inverter's nfet, whose gate meets
+# O2 in the channel above and keeps O2's spine short.
 LOGIC_N = Row([n_small(["F1", "VSS", "F2"], ["PD", "PD"], flip=True),
                n_small(["TAIL", "VSS", "IB"], ["PD", "PD"], flip=True),
                n_small(["VCN", "VSS"], ["PD"], flip=True)],
-              right=[n_small(["PDB", "VSS", "OUT"], ["PD", "O2"], flip=True)])
+              right=[n_small(["PDB", "VSS"], ["PD"], flip=True), n_small(["VSS", "OUT"], ["O2"])])
 LOGIC_P = Row([p_small(["VBP", "VDD"], ["PDB"])],
               right=[p_small(["O2", "VDD"], ["PDB"], flip=True),
                      p_small(["PDB", "VDD", "OUT"], ["PD", "O2"], w=0.84)])
 
 # Mirror load as ABBA fingers between the A clamp and the gain stage, then the
-# O1 clamp. Every contact on A or O1 faces the cascodes, so that both nets
-# close in the one channel between the two rows, A at the left end and O1 to
-# the right of it. Wiring on O1 lengthens the trip delay by about 10 ns for
-# each fF to ground and by twice that for each fF to A.
+# O1 clamp, closer together than the other rows. Every contact on A or O1
+# faces the cascodes.
 LOAD = Row([p_small(["A", "VDD"], ["PDB"], flip=True),
             Diode(Mos("p", 1, 2, ["A", "VDD", "O1", "VDD", "A"], ["A"] * 4, flip=True)),
-            Mos("p", 1, 0.5, ["VDD", "O2"], ["O1"]), p_small(["O1", "VDD"], ["PDB"], flip=True)])
+            p_small(["VDD", "O2"], ["O1"]), p_small(["O1", "VDD"], ["PDB"], flip=True)],
+           gap=CLOSE_GAP, implant="psdm")
 
-# cascodes under the load's A clamp and its O1 contact
-CASCODES = Row([Mos("n", 2, 0.5, ["F1", "A"], ["VCN"]), Spacer(3.08), Mos("n", 2, 0.5, ["O1", "F2"], ["VCN"])],
-               shift=0.5)
+# Cascodes with their drains straight above the load's first A contact and
+# its O1 contact.
+mirror = LOAD.items[1]
+mirror_x = LOAD.items[0].width + CLOSE_GAP
+o1_contact = sum(mirror.mos.sd[:2]) + 2 * mirror.mos.l + mirror.mos.sd[2] / 2
+CASCODES = Row([Cascode("A", "F1"), Cascode("O1", "F2")], shift=mirror_x,
+               gap=o1_contact - SD_END / 2 - Cascode("A", "F1").width)
 
 # Folding sinks and the other W/L = 0.67/8 units, bottom row first: A on F1,
 # B on F2, I the IB diodes, V the VBP branch, O the gain-stage sinks. The O
@@ -235,7 +269,7 @@ SIDE_X = 0.0
 side_width = max((block.width for tap, rows, side in GROUPS for block in side), default=0.0)
 spine_x = {net: snap(SIDE_X + side_width + 3.0 + i * SPINE_PITCH) for i, net in enumerate(LEFT)}
 X0 = max(spine_x.values()) + 3.0
-EDGE = X0 + packed(LOAD.items) + LOGIC_GAP
+EDGE = X0 + packed(LOAD.items, LOAD.gap) + LOGIC_GAP
 right_x = EDGE + RING_GAP + TAP_WIDTH + 3.0
 spine_x.update({net: snap(right_x + i * SPINE_PITCH) for i, net in enumerate(RIGHT)})
 spine_y = {net: [] for net in spine_x}
@@ -302,13 +336,13 @@ def strap(pins, way, rail, ring_y):
 
 def channel_height(nets):
     shields = int(SHIELD[0] in nets and SHIELD[2] in nets and SHIELD[1] not in nets)
-    return 1.0 + (len(nets) + shields + 1) * TRACK_PITCH
+    return TRACK_SPARE + (len(nets) + shields + 1) * TRACK_PITCH
 
 
 # ----------------------------------------------------------------------------
 # Groups bottom up, each in its own tap ring
 # ----------------------------------------------------------------------------
-y, rising = 0.0, []
+y, rising, local_pins = 0.0, [], []
 for tap, rows, side in GROUPS:
     rail = "VDD" if tap == "ntap" else "VSS"
     below = {p[0] for p in rising} | rows[0].nets("down") | {rail}
@@ -325,6 +359,10 @@ for tap, rows, side in GROUPS:
             channels.append((y, [p for p in pins if p[3] == "up"]))
             y += channel_height(rows[k - 1].nets("up") | row.nets("down"))
         pins = row.draw(y)
+        if row is LOAD:
+            bar_y = y + max(diffusion(item)[1] for item in row.items) + BAR_LIFT
+        local_pins += [p for p in pins if p[0] in LOCAL]
+        pins = [p for p in pins if p[0] not in LOCAL]
         if k == 0:
             pins = strap(pins, "down", rail, ring_y + TAP_WIDTH / 2)
         channels[-1][1].extend(p for p in pins if p[3] == "down")
@@ -336,6 +374,18 @@ for tap, rows, side in GROUPS:
     rising = [p for p in strap(pins, "up", rail, y + 0.45 + TAP_WIDTH / 2) if p[3] == "up"]
     y += 0.45 + TAP_WIDTH
 channel(y, rising)
+
+# A and O1 close in met1 bars over the load's ring, and each cascode drain
+# comes straight down to its bar. Wiring on O1 lengthens the trip delay by about
+# 11 ns for each fF to ground and by twice that for each fF to A, so the bars
+# stay clear of the mirror's gates.
+for net in LOCAL:
+    ends = [p for p in local_pins if p[0] == net]
+    xs = [p[1] for p in ends]
+    rect("met1", min(xs) - STUB / 2, bar_y, max(xs) + STUB / 2, bar_y + BAR)
+    for _, x, pin_y, _ in ends:
+        rect("met1", x - STUB / 2, pin_y, x + STUB / 2, bar_y + BAR / 2)
+    probe_at[net] = (min(xs), bar_y + BAR / 2)
 
 for net, found in channels_of.items():
     assert net in spine_x or len(found) == 1, net
@@ -363,6 +413,6 @@ for net in TOP_PORTS:
     x = spine_x[net]
     rect("met3", x - 0.2, max(spine_y[net]), x + 0.2, top)
     kit.label(net, x, top - 0.2)
-for net in PROBES:
-    kit.label(net, *probe_at[net], "text2")
+for net in LOCAL:
+    kit.label(net, *probe_at[net], "text1")
 kit.finish(OUT)

@@ -88,8 +88,9 @@ XM16  O1   A    VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=
 * ==========================================================================
 * Gain stage and output inverter
 * ==========================================================================
-* small gate keeps O1 light, trip delay near 160 ns
-XM17  O2   O1   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
+* Minimum width, because its gate is most of O1's load and sets the trip
+* delay. It only has to beat the three sink units below, one IB in all.
+XM17  O2   O1   VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 * three units, because a slow fall of O2 narrows the first code
 XM18a O2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
 XM18b O2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
