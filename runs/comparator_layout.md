@@ -13,7 +13,7 @@ table below.
 | Power-down n            | XM1, XM19, XM21 to XM25              | clamps at the left beside their analog nets, XM1 and XM19 at the right |
 | Power-down p            | XM2, XM20, XM26, XM29                | XM26 at the left, XM29, XM2 and XM20 at the right              |
 | Mirror load             | XM15, XM16, XM17, XM27, XM28         | XM15/XM16 as ABBA fingers, gates strapped to A under the strip, XM27 on its left, XM17 and XM28 on its right |
-| Cascodes                | XM13, XM14                           | XM13 under XM27, XM14 under the O1 contact of the load        |
+| Cascodes                | XM13, XM14                           | drains straight above the load's first A contact and its O1 contact, sources facing the sinks |
 | Sinks                   | XM3a-c, XM4, XM11a-i, XM12a-i, XM18a-c | five rows of five units, dummies at both ends of each row     |
 | Input pair              | XM9, XM10                            | two fingers a side, ABBA, dummies at both ends                |
 | Tail                    | XM8a-n, XM5, XM6                     | one row of sixteen units, XM5 and XM6 in the middle, dummies at both ends |
@@ -38,7 +38,7 @@ analog spines run on the left with INP and INN outermost, so that no other track
 and VSS runs between the two, as a spine and as a track beside their tracks. The logic spines
 (O2, PDB, PD, OUT) run to the right of the short rows and end below the sinks. A and O1 have no
 spine: every contact on them faces the channel between the load and the cascodes, where each net
-has one short track. Rail contacts that face their own ring reach it in li.
+closes in one met1 bar over the load's ring. Rail contacts that face their own ring reach it in li.
 
 ## 2. Ports
 
@@ -50,7 +50,7 @@ Every port is the end of its met3 spine at the block's edge, labelled on met3, a
 | PD, OUT           | bottom | met3  |
 | INP, INN          | top    | met3  |
 
-A and O1 are labelled on their met2 tracks as well, so that the noise bench can probe them under
+A and O1 are labelled on their met1 bars as well, so that the noise bench can probe them under
 a layout fault.
 
 ## 3. Sign-off
@@ -156,3 +156,112 @@ noise was run with a configuration that includes `signoff/comparator.toml` and a
 | tt      | 0.1529         | 0.5132                  | 0.25       |
 | ss_cold | 0.1514         | 0.5169                  | 0.25       |
 | ff_hot  | 0.1565         | 0.5120                  | 0.25       |
+
+## 7. Trip delay of the second cut
+
+The model benches of `signoff/adc.toml` read the comparator's trip delay (`delay_ns`) from
+their own block run on the extracted comparator. On the first drawn block the delay was 201.94
+ns at tt, and `model_linearity` read dnl_lsb 1 with one missing code. The second cut (commit
+afd6e0b) shortens the wiring on O1, A and O2 and draws XM17 at w = 0.42 um, l = 0.5 um in the
+schematic and the layout. Its drive only has to beat the gain stage's sink of one IB, and its
+gate was most of O1's load. The layout changes are listed below.
+
+| Change                                             | Net            |
+|----------------------------------------------------|----------------|
+| A and O1 close in met1 bars over the load's ring, with no met2 track or via | A, O1 |
+| Cascode drains straight above the load's first A contact and its O1 contact | A, O1 |
+| Cascode sources face the sinks, so F1 and F2 leave the A and O1 channel | O1 |
+| Load devices 0.3 um apart under one psdm box         | A, O1          |
+| Output nfet unflipped, so O2 no longer reaches the bottom channel | O2 |
+| 0.2 um above the last track of a channel instead of 1.0 um | every net |
+
+The bars sit 1.9 um above the load's diffusion. Bars drawn along the top of the diffusion, over
+the ends of the mirror's A gates, raised the coupling from O1 to A from 0.33 fF to 0.54 fF. On
+the tt netlist of that trial the coupling alone cost 0.11 mV of trip, about twice the cost of
+the same capacitance to ground.
+
+The sign-off of the tree of commit afd6e0b was run with
+
+```
+nice -n 19 /usr/bin/time -f "%U %e" signoff run signoff/comparator.toml -j 1
+```
+
+and ended in SIGNOFF PASS in 60.9 CPU-seconds (61.8 s of wall time). drc, lvs and pex passed,
+`comparator_range_drawn` read 1 V at tt, ss_cold and ff_hot, and lvs caught
+`comparator_replica_strap_open`. The lock check was not applicable, because the worktree has
+no `../shared/lock`. The block is 101.91 um x 116.15 um, `comparator.area_um2` is 11,836 um2 and
+`comparator.wiring_fF` is 412.2 fF. The wiring on the nets that set the delay, from the
+extraction of the same tree, is compared in the table below.
+
+| Net | First cut (fF) | Second cut (fF) | Note                             |
+|-----|---------------:|----------------:|----------------------------------|
+| O1  | 3.04           | 2.37            | 0.36 fF of it to A, 0.19 fF to F2 |
+| A   | 5.61           | 4.95            |                                  |
+| O2  | 11.83          | 9.99            | 1.90 fF to PDB, 1.24 fF to IB    |
+| INP | 6.82           | 7.56            | 1.96 fF between INP and INN      |
+
+The figures of the model and block benches before and after are given below. Every run used
+`signoff/adc.toml` with `--samples 0`, so every block is extracted. The first cut's
+`model_linearity` was run on an export of commit 4e84389.
+
+| Bench, figure                     | Corner  | First cut | Second cut | Limit      | Run folder (second cut)       |
+|-----------------------------------|---------|----------:|-----------:|------------|-------------------------------|
+| model_linearity, delay_ns         | tt      | 201.94    | 164.06     |            | `/tmp/cmpdelay/ml_final_tt`     |
+| model_linearity, dnl_lsb          | tt      | 1         | 0.5028     | 0.5        | `/tmp/cmpdelay/ml_final_tt`     |
+| model_linearity, missing_codes    | tt      | 1         | 0          | 0          | `/tmp/cmpdelay/ml_final_tt`     |
+| model_linearity, delay_ns         | ss_cold |           | 159.77     |            | `/tmp/cmpdelay/ml_final_ss_cold` |
+| model_linearity, dnl_lsb          | ss_cold |           | 0.4812     | 0.5        | `/tmp/cmpdelay/ml_final_ss_cold` |
+| model_linearity, missing_codes    | ss_cold |           | 0          | 0          | `/tmp/cmpdelay/ml_final_ss_cold` |
+| model_linearity, delay_ns         | ff_hot  |           | 153.75     |            | `/tmp/cmpdelay/ml_final_ff_hot` |
+| model_linearity, dnl_lsb          | ff_hot  |           | 0.0645     | 0.5        | `/tmp/cmpdelay/ml_final_ff_hot` |
+| model_linearity, missing_codes    | ff_hot  |           | 0          | 0          | `/tmp/cmpdelay/ml_final_ff_hot` |
+| comparator_noise, noise_mv        | tt      | 0.1529    | 0.1528     | 0.25       | `/tmp/cmpdelay/noise_tt`        |
+| comparator_noise, noise_mv        | ss_cold | 0.1514    | 0.1513     | 0.25       | `/tmp/cmpdelay/noise_ss_cold`   |
+| comparator_noise, noise_mv        | ff_hot  | 0.1565    | 0.1564     | 0.25       | `/tmp/cmpdelay/noise_ff_hot`    |
+| adc_convert, code_error           | tt      |           | 1          | 8          | `/tmp/cmpdelay/convert_tt`      |
+| adc_convert, step_difference      | tt      |           | 0          | 3          | `/tmp/cmpdelay/convert_tt`      |
+| adc_convert, power_uw             | tt      |           | 31.06      | 80         | `/tmp/cmpdelay/convert_tt`      |
+| model_agreement, code_error       | tt      |           | 1          | 2          | `/tmp/cmpdelay/agreement_tt`    |
+
+The first cut's model figures are from `/tmp/cmpdelay/ml_before_tt`. Its noise figures are those
+of section 6, which were run with the bias as a schematic. The first cut was not run through
+`model_linearity` at ss_cold or ff_hot, nor through `adc_convert` or `model_agreement`.
+
+The range row on the extracted comparator and on its schematic was run as in section 4, into
+`/tmp/cmpdelay/range_{ext,sch}_CORNER`. The first cut's extracted figures are from
+`/tmp/cmpdelay/base_ext_CORNER`. The schematic column holds XM17 at w = 0.42 um.
+
+| Corner  | trip_ref_mv first cut, extracted | trip_ref_mv extracted | trip_ref_mv schematic | top_v extracted (V) | top_v schematic (V) | CPU extracted (s) | CPU schematic (s) |
+|---------|-------:|-------:|-------:|----:|----:|------:|------:|
+| tt      | 1.7561 | 1.4443 | 1.0342 | 1   | 1   | 19.89 | 15.77 |
+| ss_cold | 1.7624 | 1.4555 | 1.0352 | 1   | 1   | 19.43 | 15.36 |
+| ff_hot  | 1.6893 | 1.3709 | 0.9803 | 1   | 1   | 20.61 | 14.71 |
+
+The tail fault still moves the noise. On a copy patched with
+`tests/faults/comparator_tail_off.patch` and rebuilt with `make -B gds`, the extracted
+comparator matches its schematic, and `comparator_noise` at tt reads 0.5133 mV
+(`/tmp/cmpdelay/noise_tail_tt`).
+
+The model's DNL is still 0.003 LSB over its limit at tt. The linearity levels rise in eighths of
+a count, so code 1 holds a whole number of levels and the DNL falls in steps. At tt code 1 holds
+four levels (dnl_lsb 0.5028) and needs a fifth. The tt model was rerun on its first 40 levels
+with only `delay_ns` changed (`/tmp/cmpdelay/whatif`). Code 1 holds five levels at 155.5 ns or
+less and four at 156 ns or more. The delay must therefore come down by about 9 ns more at tt.
+The trip on the extracted comparator is still 0.41 mV later than on its schematic, or about
+46 ns. On the tt netlist of this cut, removing the wiring capacitance of one net at a time gave
+the trip reductions listed below (`/tmp/cmpdelay/exp`, 0.5 V level alone).
+
+| Net removed      | Wiring (fF) | Trip reduction (mV) |
+|------------------|------------:|--------------------:|
+| O1               | 2.37        | 0.28                |
+| O1 to A alone    | 0.36        | 0.07                |
+| O2               | 9.99        | 0.11                |
+| F1 and F2        | 79.9        | 0.08                |
+| A, except to O1  | 4.59        | 0.00                |
+
+O1 now carries little more than the wiring that its four devices need. The load and the
+cascodes sit in separate wells, so the cascode drain stub crosses two tap rings and the channel
+between them, and the O1 contact sits in the middle of the ABBA strip, 5.6 um from XM17's gate.
+The next steps are O2's 9.99 fF, most of it the spine and the track under the sinks that reach
+the gain-stage sinks in the bottom sink row, and the shorter O1 bar that would follow from a
+load strip split about XM17 and XM28.
