@@ -234,7 +234,7 @@ CASCODES = Row([Cascode("A", "F1"), Cascode("O1", "F2")], shift=mirror_x,
 # units stay in the bottom row under the logic spines, away from the folding
 # nodes.
 SINK_DRAIN = {"A": "F1", "B": "F2", "I": "IB", "V": "VBP", "O": "O2"}
-SINK_PLAN = [("OOOII", False), ("BAVAB", False), ("ABABA", True), ("BABAB", False), ("ABIBA", True)]
+SINK_PLAN = [("OOOOII", False), ("BAVAB", False), ("ABABA", True), ("BABAB", False), ("ABIBA", True)]
 SINKS = [units("n", 0.67, 8, [SINK_DRAIN[c] for c in plan], flip=flip, shift=ROW_SHIFT if flip else 0.0)
          for plan, flip in SINK_PLAN]
 

@@ -89,12 +89,13 @@ XM16  O1   A    VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=
 * Gain stage and output inverter
 * ==========================================================================
 * Minimum width, because its gate is most of O1's load and sets the trip
-* delay. It only has to beat the three sink units below, one IB in all.
+* delay. It only has to beat the four sink units below, 4/3 of IB in all.
 XM17  O2   O1   VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-* three units, because a slow fall of O2 narrows the first code
+* four units, because a slow fall of O2 narrows the first code
 XM18a O2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
 XM18b O2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
 XM18c O2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
+XM18d O2   IB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.67 l=8    ad=0.194 as=0.194 pd=1.92 ps=1.92
 * L=0.5 for low leakage with OUT held low
 XM19  OUT  O2   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM20  OUT  O2   VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26

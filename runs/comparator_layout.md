@@ -265,3 +265,23 @@ between them, and the O1 contact sits in the middle of the ABBA strip, 5.6 um fr
 The next steps are O2's 9.99 fF, most of it the spine and the track under the sinks that reach
 the gain-stage sinks in the bottom sink row, and the shorter O1 bar that would follow from a
 load strip split about XM17 and XM28.
+
+## 8. Gain stage at four units
+
+The second cut left code 1 one input step short at tt: with the model's delay alone changed,
+code 1 takes its fifth step at 155.5 ns or less. The gain stage's sink is therefore four units
+(XM18a to XM18d, 4/3 of IB) in place of three, so that O2 falls sooner, and the bottom sink row
+holds four O units and two I units. XM17 at w = 0.42 um still pulls O2 up against them. The
+block is 110.69 um x 116.15 um, `comparator.area_um2` is 12,856 um2 and `comparator.wiring_fF`
+is 416.5 fF, and `signoff run signoff/comparator.toml -j 2` ends in SIGNOFF PASS with
+`comparator_range_drawn` at 1 V at every corner. The tail fault patch and the replica strap
+fault patch apply unchanged. Every run below used `signoff/adc.toml` with `--samples 0`.
+
+| Figure                        | tt      | ss_cold | ff_hot  | Limit | Run folder                     |
+|-------------------------------|--------:|--------:|--------:|-------|--------------------------------|
+| model_linearity, delay_ns     | 153.86  | 147.74  | 143.52  |       | `/tmp/cmpdelay/ml_o4_tt`, `/tmp/cmpdelay/ml_o4_c` |
+| model_linearity, dnl_lsb      | 0.3786  | 0.3516  | 0.0645  | 0.5   | the same                       |
+| model_linearity, missing_codes| 0       | 0       | 0       | 0     | the same                       |
+| comparator_noise, noise_mv    |         | 0.1513  | 0.1564  | 0.25  | `/tmp/cmpdelay/ml_o4_c`        |
+
+The fourth unit adds a third of IB_COMP, about 0.33 uA or 0.6 uW at tt, to the comparator.
