@@ -681,14 +681,14 @@ own sign-off reports it (``runs/area.md``, section 5). The layouts are shown in
    * - Track-and-hold, 86.67 um x 73.07 um
      - 6,333
      - layout, ``signoff/track_hold.toml``
-   * - Comparator, 101.91 um x 116.95 um
-     - 11,918
+   * - Comparator, 110.69 um x 116.15 um
+     - 12,856
      - layout, ``signoff/comparator.toml``
    * - Controller core, 74.98 um x 73.44 um
      - 5,507
      - placed and routed, flow run df4535c
    * - Blocks together
-     - 102,235
+     - 103,173
      -
 
 The controller's core is placed at 40 % utilisation, and the flow adds a 2 um margin around

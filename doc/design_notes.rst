@@ -438,3 +438,12 @@ given for each.
    2.64 mV, some 148 ns of extra delay. A and O1 now close in one channel between the load
    and the cascodes, the gain stage and its clamps sit beside the load, and the trip point
    is 1.76 mV (O1 3.0 fF, A 5.6 fF, O2 11.8 fF).
+
+2.61 The extracted comparator's delay closed code 1
+   With every block extracted, the model's comparator delay was 201.9 ns at tt against
+   156 ns on the schematic, and ``model_linearity`` read a DNL of 1 LSB with code 1 missing,
+   because code 1 is about (219 ns - delay) / 100 ns of a count wide. Deleting the wiring of
+   one net at a time in the extracted netlist showed O1 (3.0 fF), O2 (11.8 fF) and A (5.6 fF)
+   as the cause. O1 and A now close in met1 bars above the load, O2 stays out of the bottom
+   channel, XM17 is at minimum width, and the gain stage's sink is four units, for 153.9 ns
+   and 0.38 LSB at tt (``runs/comparator_layout.md``, sections 7 and 8).

@@ -87,8 +87,8 @@ each layout are `runs/bias_layout.md`, `runs/ladder_layout.md`, `runs/track_hold
 | bias           | 75.77 x 98.17     |       7,438 |          2,297 |             3.24 |
 | ladder         | 36.86 x 80.41     |       2,964 |          3,682 |             0.81 |
 | track_hold     | 86.67 x 73.07     |       6,333 |         16,807 |             0.38 |
-| comparator     | 101.91 x 116.95   |      11,918 |          4,939 |             2.41 |
-| Analog, total  |                   |      96,728 |         95,800 |             1.01 |
+| comparator     | 110.69 x 116.15   |      12,856 |          4,939 |             2.60 |
+| Analog, total  |                   |      97,666 |         95,800 |             1.02 |
 
 The ratio of section 1 holds for the sum but not for each block. The track-and-hold is a 2 x 2
 MIM array on one plate with its switch beside it, so it has little besides its capacitor, while
