@@ -662,3 +662,36 @@ The model's ramp deck (`model/ramp_params.sp`) now stops once the ramp passes 0.
 reset's release, at 103.5 us in place of 110 us at tt. Every parameter, the INL profile and
 the DNL of `model_linearity` at tt are the same to every digit (`/tmp/pwr/int5_tt` against
 `/tmp/pwr/ml_stop`), and the nine block runs of a sign-off run take some 90 CPU-s less.
+
+### 12.5 Whole sign-off run with every block drawn
+
+The run below is `bash .ci/run` on a clean clone of commit 5665604 with the shared folder beside
+it and an empty home, started at 14:17 on 2026-12-26 with nothing else running. All six
+configurations ended in SIGNOFF PASS with every planted fault caught (`signoff/adc.toml`: 28 of 28
+spec items and 3 of 3 faults; each block's own configuration: drc, lvs, pex, its row at every
+corner and its layout fault). The run took 2504 s of wall time and 300 CPU-minutes of user time
+(2.3 of system time), against 30 minutes and 200 CPU-minutes. The yardstick deck of section 11.2
+took 143.6 CPU-s alone right after it (`/tmp/pwr/yard_1502`, 31,310 time points), against 123 s
+at 12:12 and 113 s when the run of commit 5f27c2a met the budget.
+
+| Bench            | Runs | Seconds, aa3cd1b | Seconds, 5665604 | Each, 5665604 (s) |
+|------------------|-----:|-----------------:|-----------------:|------------------:|
+| ramp_inl         |  123 |             9842 |            12561 |               102 |
+| pd_current       |    3 |             1075 |             1178 |               393 |
+| auto_convert     |    3 |              661 |              753 |               251 |
+| adc_convert      |    3 |              590 |              671 |               224 |
+| model_agreement  |    3 |              588 |              657 |               219 |
+| model_linearity  |    3 |              641 |              570 |               190 |
+| model_sndr       |    3 |              533 |              473 |               158 |
+| macro_power      |    1 |              295 |              397 |               397 |
+| wakeup           |    3 |              266 |              272 |                91 |
+| logic_flow       |    1 |              156 |              143 |               143 |
+
+The four block configurations took 176 s for the ladder's three ramp runs and under a minute
+each for the others. Scaled by the yardstick to the speed at which the budget was last met,
+the run would take some 237 CPU-minutes, so the budget is not met on this tree at either speed.
+The ramp bench grew by 28 % per run, of which the extracted neighbours account for about 9 %
+(section 12.2) and the machine's speed for the rest. Its 120 mismatch runs alone take about
+200 CPU-minutes here, and every setting of section 12.3 that would cut them moved a figure. On
+a machine with 2 cores at this speed the run would take some 150 minutes, over the 120 minutes
+at which CI is cut.

@@ -166,3 +166,28 @@ by a kit and2b at the boundary while the analog blocks sleep, so its phase gener
 wiring stand still. The 0.016 uW of the ladder asleep is the tail of VLOW charging to VREF
 through the higher-resistance ladder, which outlasts the 4 us after the entry into sleep that
 is charged to the conversion. At 100 S/s the sleep power is 94 % of the total.
+
+## 3. Every block drawn
+
+The figures below come from the `macro_power` run of the sign-off that `.ci/run` made on a clean
+clone of commit 5665604 on 2026-12-26 (`build/signoff/adc/spec/macro_power/tt` of that clone),
+with all five analog blocks simulated from their extracted layouts (Magic, capacitance only) and
+the controller from its routed netlist and SPEF at 10 MHz. The comparator's gain stage has four
+sink units (`runs/comparator_layout.md`, section 8). The whole-circuit codes were 55, 111, 167
+and 0.
+
+| Term                          | Supply | Continuous (uW) | Section 2 | Asleep (uW) | Auto conversion (nJ) |
+|-------------------------------|--------|----------------:|----------:|------------:|---------------------:|
+| Bias                          | VDD    |  4.478          |  4.478    |  0.0001     | 0.298                |
+| Reference, ladder             | VREF   |  2.374          |  2.400    |  0.016      | 0.156                |
+| Ramp generator                | VDD    |  9.988          |  9.963    |  0.0000     | 0.664                |
+| Track-and-hold                | VDD    |  0.013          |  0.008    |  0.0000     | 0.0001               |
+| Comparator                    | VDD    | 12.516          | 11.954    |  0.0001     | 0.773                |
+| Boundary buffers              | VDDD   |  2.243          |  2.074    |  0.175      | 0.146                |
+| Controller                    | OpenSTA| 12.858          | 12.875    |  4.199      | 0.875                |
+| Whole macro                   |        | 44.468          | 43.751    |  4.389      | 2.912                |
+
+The analog and buffer terms add up to 31.611 uW, the `power_uw` of `adc_convert` in the same
+run. The comparator's fourth gain-stage unit and its wiring add 0.56 uW, and the buffers drive
+the extracted blocks' pins. In auto power-down mode the macro draws 7.00 uW at 1 kS/s and
+4.65 uW at 100 S/s.
