@@ -188,6 +188,6 @@ and 0.
 | Whole macro                   |        | 44.468          | 43.751    |  4.389      | 2.912                |
 
 The analog and buffer terms add up to 31.611 uW, the `power_uw` of `adc_convert` in the same
-run. The comparator's fourth gain-stage unit and its wiring add 0.56 uW, and the buffers drive
-the extracted blocks' pins. In auto power-down mode the macro draws 7.00 uW at 1 kS/s and
+run. The comparator draws 0.56 uW more than in section 2, with its fourth gain-stage unit and
+its extracted wiring, and the buffers 0.17 uW more. In auto power-down mode the macro draws 7.00 uW at 1 kS/s and
 4.65 uW at 100 S/s.
