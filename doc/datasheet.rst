@@ -48,14 +48,14 @@ between them.
       AUTO_PD, START -->  adc_ctrl (SystemVerilog) <---- cmp (kit buffer) -----------------+
                           pd_analog, TRACK, RST (kit buffers), CODE[9:0], EOC, READY
 
-The ramp generator is drawn, and the other four analog blocks are still schematics. The
-controller has been taken through the OpenROAD flow, but no top-level layout joins it to
-the analog blocks yet.
+Every analog block is drawn, signed off alone on its extracted netlist, and simulated from its
+extraction in every testbench. The controller has been taken through the OpenROAD flow, but no
+top-level layout joins it to the analog blocks yet.
 
 Every row of the specification is met in one whole sign-off run, stretch rows included.
-The whole macro draws 43.8 uW at tt in continuous mode, the controller's share measured on
+The whole macro draws 44.5 uW at tt in continuous mode, the controller's share measured on
 its routed netlist under the activity of a conversion sequence, and in auto power-down mode
-6.9 uW at 1 kS/s and 4.6 uW at 100 S/s (section 4). Every analog block is drawn and simulated from its extracted layout.
+7.0 uW at 1 kS/s and 4.7 uW at 100 S/s (section 4). Every analog block is drawn and simulated from its extracted layout.
 
 2. Pins and operation
 ---------------------
@@ -279,17 +279,16 @@ Its power estimate uses the typical view (tt, 1.80 V, 25 C).
 
 The source of each figure is one of the following.
 
-* Extracted ramp generator: the testbench holds the ramp generator extracted from its
-  layout by Magic (capacitance only) and every other block as its schematic.
-* Schematic: every block in the testbench is simulated from its schematic with estimated
-  wire loads.
-* Model: the real-number model of section 7, whose parameters come from block runs with
-  the extracted ramp generator at the same corner.
+* Extracted blocks: every analog block in the testbench is simulated from its layout,
+  extracted by Magic with capacitance only, the boundary buffers are the kit's standard
+  cells, and the wiring between the blocks keeps its estimated loads.
+* Model: the real-number model of section 7, whose parameters come from block runs on the
+  extracted blocks at the same corner.
 * Logic: the controller's own Icarus testbenches.
 * Flow: the controller's OpenROAD flow.
 
 Every figure below comes from the whole sign-off run that CI made on a clean clone of
-commit df4535c on 2026-12-26, which ended in SIGNOFF PASS.
+commit 5665604 on 2026-12-26, which ended in SIGNOFF PASS.
 
 The specification's rows are listed in the table below with the worst figure over tt,
 ss_cold and ff_hot, or over the 40 samples of each corner for the mismatch rows. Stretch
@@ -307,160 +306,160 @@ rows gate nothing, and rows marked as reported have no limit.
      - Run
    * - Ramp INL against a best-fit line over 0.1 to 0.9 V
      - at most 0.8 mV
-     - 0.318 mV
+     - 0.320 mV
      - ss_cold
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Count at which the ramp crosses the high end point
      - at most 1023
      - 925.1
      - ss_cold
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Ramp INL, every sample of a 40-run mismatch set
      - at most 0.8 mV
-     - 0.340 mV
-     - ss_cold, sample 9
-     - extracted ramp generator
-     - df4535c
+     - 0.343 mV
+     - ss_cold, sample 35
+     - extracted blocks
+     - 5665604
    * - High end point count, every sample of a 40-run mismatch set
      - at most 1023
-     - 977.1
-     - ss_cold, sample 1
-     - extracted ramp generator
-     - df4535c
+     - 953.1
+     - ss_cold, sample 28
+     - extracted blocks
+     - 5665604
    * - Power-down release to ramp current within 0.1 % of final
      - at most 20 us
-     - 7.31 us
+     - 8.19 us
      - ss_cold
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Phase margin of the V-to-I converter loop
      - at least 60 deg
-     - 84.1 deg
+     - 84.0 deg
      - ff_hot
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Supply ramp to bias current within 1 % of final
      - at most 20 us
-     - 4.10 us
+     - 5.65 us
      - ss_cold
-     - schematic
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Held input change over one conversion, in nominal counts
      - at most 0.5
-     - 0.0100
+     - 0.281
      - ff_hot
-     - schematic
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Highest input at which the comparator trips within one count
      - at least 0.9 V
      - 1.0 V, the highest level tested
      - every corner
-     - schematic
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Comparator input noise, 1 kHz to 10 MHz, at its trip point
      - at most 0.25 mV
-     - 0.154 mV
+     - 0.156 mV
      - ff_hot
-     - schematic
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Codes for 50, 100 and 150 mV against the nominal-slope codes
      - at most 8
      - 1
      - tt
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Difference of the two code steps, scaled by the measured slope
      - at most 3
      - 1.07
      - ff_hot
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Active power with the reference current
      - at most 80 uW
-     - 30.9 uW
+     - 31.6 uW
      - tt
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Power-down current of the analog blocks
      - at most 200 nA
-     - 0.572 nA
+     - 0.588 nA
      - ff_hot
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Model codes against whole-circuit codes
      - at most 2
      - 1
-     - ss_cold and ff_hot
+     - tt
      - model and whole circuit
-     - df4535c
+     - 5665604
    * - Model DNL at the worst corner (stretch)
      - at most 0.5
-     - 0.255
+     - 0.379
      - tt
      - model
-     - df4535c
+     - 5665604
    * - Model missing codes at the worst corner (stretch)
      - at most 0
      - 0
      - every corner
      - model
-     - df4535c
+     - 5665604
    * - Model SNDR, 100 Hz full-span sine at 4 kS/s, comparator noise included (stretch)
      - at least 56 dB
-     - 58.1 dB
+     - 57.6 dB
      - ss_cold
      - model
-     - df4535c
+     - 5665604
    * - Failures of the self-checking controller bench
      - at most 0
      - 0
      - no analog corner
      - logic
-     - df4535c
+     - 5665604
    * - Unknown outputs after reset
      - at most 0
      - 0
      - no analog corner
      - logic
-     - df4535c
+     - 5665604
    * - Worst setup slack, slow and fast, 5 % derate
      - at least 0 ns
      - 58.2 ns
      - no analog corner
      - flow
-     - df4535c
+     - 5665604
    * - Worst hold slack, slow and fast, 5 % derate
      - at least 0 ns
      - 0.206 ns
      - no analog corner
      - flow
-     - df4535c
+     - 5665604
    * - Violations after detailed routing
      - at most 0
      - 0
      - no analog corner
      - flow
-     - df4535c
+     - 5665604
    * - Gain error, untrimmed (reported)
      - no limit
-     - -6.25 to 4.46 %
+     - -6.25 to 3.57 %
      - every corner
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Offset at the low end point, untrimmed (reported)
      - no limit
-     - -2.5 to 0.5
+     - -2 to 0.5
      - every corner
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Ramp generator area (reported)
      - no limit
      - 68,075 um2
      - layout
      - drawn layout
-     - df4535c
+     - 5665604
 
 The model's codes and the circuit's are listed in the table below for each corner of the
 agreement bench.
@@ -474,19 +473,19 @@ agreement bench.
      - Model (150, 200, 250 mV)
      - code_error
    * - tt
+     - 55, 111, 167
      - 56, 111, 167
-     - 56, 111, 167
-     - 0
-   * - ss_cold
-     - 56, 115, 173
-     - 57, 114, 173
      - 1
+   * - ss_cold
+     - 56, 114, 172
+     - 56, 114, 172
+     - 0
    * - ff_hot
      - 53, 106, 158
-     - 54, 106, 158
+     - 54, 105, 158
      - 1
 
-The model's DNL is 0.255, 0.222 and 0.065 LSB and its SNDR 59.2, 58.1 and 59.4 dB at tt,
+The model's DNL is 0.379, 0.352 and 0.065 LSB and its SNDR 59.1, 57.6 and 58.7 dB at tt,
 ss_cold and ff_hot. The DNL is resolved to an eighth of an LSB, the step of the input
 sweep. The controller's testbench and reset test run once with no analog corner, and the
 testbench runs the model with its tt defaults and no comparator noise.
@@ -508,61 +507,61 @@ listed in the table below.
      - at most 0.1 V
      - 0 V, the lowest level tested
      - every corner
-     - schematic
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Held input change over one conversion at 1.7 V and 70 C, in nominal counts
      - at most 0.5
-     - 0.0094
+     - 0.278
      - ff, 1.7 V, 70 C
-     - schematic
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Error of a 0.1 V to 0.9 V step after the 16-clock track window, in nominal counts
      - at most 0.5
-     - 0.0514
+     - 0.0304
      - ss_cold
-     - schematic
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Code of an input at the low end point, which must not read full scale
      - at most 8
      - 1
      - ff_hot
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Second ramp start against the first, after an overrange ramp and the shortest reset window, in counts
      - at most 0.25
-     - 0.00229
+     - 0.00233
      - ss_cold
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Highest ramp voltage after power-down is entered from an overrange conversion, below the lowest supply
      - at most 1.7 V
      - 1.20 V
      - ff_hot
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Code of an input converted from sleep in auto power-down mode against the same input converted awake
      - at most 1
      - 0
      - every corner
-     - extracted ramp generator
-     - df4535c
+     - extracted blocks
+     - 5665604
    * - Whole-macro power converting continuously, with the routed controller under recorded activity
      - at most 80 uW
-     - 43.8 uW
+     - 44.5 uW
      - tt
-     - extracted ramp generator, routed controller
-     - df4535c
+     - extracted blocks, routed controller
+     - 5665604
 
 4. Power
 --------
 
 The power of each block at tt in continuous mode is listed in the table below. Every figure
-comes from the ``macro_power`` bench in the sign-off run of commit df4535c. The bench runs the
+comes from the ``macro_power`` bench in the sign-off run of commit 5665604. The bench runs the
 whole circuit at tt through the ``adc_convert`` sequence (wake-up, then conversions of 150,
 200, 250 and 100 mV), then one auto-mode conversion of 0.5 V from sleep, with a 0 V sense
 source in each block's supply. Each block's power is its supply energy over the window of
-``adc_convert``'s active-power row, divided by its length. The ramp generator is extracted
-from its layout and the other blocks are schematics. The controller's power comes from OpenSTA
+``adc_convert``'s active-power row, divided by its length. Every analog block is extracted
+from its layout. The controller's power comes from OpenSTA
 on the flow's routed netlist, with its clock tree, gating cells and extracted parasitics, on
 the kit's tt Liberty, under the switching activity of the same sequence recorded by a
 gate-level simulation of that netlist, state by state.
@@ -576,37 +575,37 @@ gate-level simulation of that netlist, state by state.
      - Basis
    * - Bias, two 0.25 uA branches and two 1 uA outputs
      - 4.48
-     - measured, schematic
+     - measured, extracted
    * - Ramp generator
-     - 9.96
+     - 9.99
      - measured, extracted
    * - Track-and-hold
-     - 0.008
-     - measured, schematic
+     - 0.013
+     - measured, extracted
    * - Comparator
-     - 11.95
-     - measured, schematic
+     - 12.52
+     - measured, extracted
    * - Reference, 2.00 uA into the ladder
-     - 2.40
-     - measured, schematic
+     - 2.37
+     - measured, extracted
    * - Boundary buffers, the ramp clock gate included
-     - 2.07
+     - 2.24
      - measured, kit cells
    * - Controller, routed, under recorded activity
-     - 12.88
+     - 12.86
      - OpenSTA, routed netlist
    * - Whole macro (row ``macro_power``)
-     - 43.75
+     - 44.47
      -
    * - Limit of the specification
      - 80
      -
 
-The analog blocks, reference and buffers add up to 30.88 uW, the figure of the active-power
+The analog blocks, reference and buffers add up to 31.61 uW, the figure of the active-power
 row of section 3, which leaves the controller out because it runs in d_cosim and draws no
 current there. The project row ``macro_power`` holds the sum at 80 uW or less at tt.
 
-The controller draws 13.20 uW waking, 13.30 uW converting, 10.99 uW idle in the sequence
+The controller draws 13.20 uW waking, 13.30 uW converting, 10.93 uW idle in the sequence
 (track windows and the short gaps between its conversions) and 4.50 uW asleep. While
 converting, 11 of its 35 flip-flops are clocked on every edge and seven more once in sixteen
 edges, through three of the kit's gating cells (``sky130_fd_sc_hd__dlclkp_1``), and only the
@@ -616,8 +615,8 @@ routed netlist over 1.5 us of a conversion, made once outside CI, read 8.74 uW a
 OpenSTA's 12.89 uW for the same window (``runs/power.md``). The bench keeps the OpenSTA
 figure, the larger.
 
-In auto power-down mode one conversion of 0.5 V, with its wake-up, takes 2.86 nJ (0.88 nJ
-waking, 1.95 nJ converting), and the macro draws 4.39 uW asleep with the clock running, of
+In auto power-down mode one conversion of 0.5 V, with its wake-up, takes 2.91 nJ (0.90 nJ
+waking, 1.99 nJ converting), and the macro draws 4.39 uW asleep with the clock running, of
 which 4.20 uW is the controller and 0.17 uW the CLK buffer. The ramp generator's clock is
 stopped asleep. The average power at a sample rate f is E f + P_sleep (1 - f T), with E the
 energy of one conversion, T its window of 69.05 us and P_sleep the sleep power, which gives
@@ -631,16 +630,16 @@ the figures below.
      - Power (uW)
      - Basis
    * - Continuous, the ``adc_convert`` sequence
-     - 43.75
+     - 44.47
      - measured
    * - Asleep in auto power-down mode
      - 4.39
      - measured
    * - Auto power-down, 1 kS/s
-     - 6.95
+     - 7.00
      - computed from the measured terms
    * - Auto power-down, 100 S/s
-     - 4.64
+     - 4.65
      - computed from the measured terms
 
 .. figure:: img/power_rate_tt.png
@@ -651,7 +650,7 @@ the figures below.
    a sample and its idle power for the rest. In auto mode each sample costs the measured
    auto-mode conversion and the rest of the period the measured sleep power.
 
-In power-down the analog blocks and the reference draw 0.57 nA at ff_hot. The
+In power-down the analog blocks and the reference draw 0.59 nA at ff_hot. The
 controller's leakage is not part of that row. OpenSTA gives 0.066 uW of leakage at the
 typical view, about 37 nA, and its leakage at ff_hot has not been estimated.
 
@@ -686,7 +685,7 @@ own sign-off reports it (``runs/area.md``, section 5). The layouts are shown in
      - layout, ``signoff/comparator.toml``
    * - Controller core, 74.98 um x 73.44 um
      - 5,507
-     - placed and routed, flow run df4535c
+     - placed and routed, flow run 5665604
    * - Blocks together
      - 103,173
      -
@@ -704,14 +703,14 @@ conditions of its run.
 
 .. figure:: img/ramp_deviation_tt.png
 
-   Ramp deviation from its best-fit line at tt, from ``ramp_inl`` on the extracted ramp
-   generator. The pale trace is the 10 ns grid on which the INL is taken, and the dark
+   Ramp deviation from its best-fit line at tt, from ``ramp_inl`` on the extracted
+   blocks. The pale trace is the 10 ns grid on which the INL is taken, and the dark
    trace its mean over each clock period. The dashed lines are the 0.8 mV limit.
 
 .. figure:: img/wakeup_current_tt.png
 
    Ramp current after PD falls at tt, averaged over each clock period, from ``wakeup`` on
-   the extracted ramp generator with the schematic bias. The green band is 0.1 % of the
+   the extracted blocks. The green band is 0.1 % of the
    final current, and the dashed line marks the settling time. The peak at release is
    clipped.
 
@@ -735,6 +734,22 @@ conditions of its run.
 .. figure:: img/ramp_gen_layout.png
 
    Layout of the ramp generator (``make png``), 193.12 um x 352.50 um.
+
+.. figure:: img/comparator_layout.png
+
+   Layout of the comparator, 110.69 um x 116.15 um.
+
+.. figure:: img/track_hold_layout.png
+
+   Layout of the track-and-hold, 86.67 um x 73.07 um.
+
+.. figure:: img/ladder_layout.png
+
+   Layout of the reference ladder, 36.86 um x 80.41 um.
+
+.. figure:: img/bias_layout.png
+
+   Layout of the bias, 75.77 um x 98.17 um.
 
 7. Real-number model
 --------------------
@@ -762,9 +777,9 @@ reads 0 as it does on the circuit.
 The parameters are listed in the table below with the figure that sets each of them.
 Every model bench first runs two block testbenches at its own corner in the same run, and
 ``tools/model_params.py`` reads the parameters from them. The ramp testbench holds the
-extracted ramp generator, the schematic bias, ladder, track-and-hold and comparator and
-the kit's buffers. It releases PD at 1 us and the hold and ramp together at 14 us, on a
-rising clock edge. The comparator testbench holds the schematic comparator and bias.
+extracted bias, ladder, ramp generator, track-and-hold and comparator, the kit's buffers and
+the estimated wire loads between the blocks. It releases PD at 1 us and the hold and ramp together at 14 us, on a
+rising clock edge. The comparator testbench holds the extracted comparator and bias.
 
 .. list-table::
    :header-rows: 1
@@ -815,8 +830,8 @@ rising clock edge. The comparator testbench holds the schematic comparator and b
        the line's level.
 
 In every model bench the ramp testbench holds 0.5 V, fits the ramp from 0.1 V to 0.9 V
-and runs to 110 us, so that the model's ramp is measured over the whole span and never
-extrapolated. The agreement bench also runs ``adc_convert`` on the circuit at the same
+and runs until the ramp passes 0.905 V, at most 110 us, so that the model's ramp is measured
+over the whole span and never extrapolated. The agreement bench also runs ``adc_convert`` on the circuit at the same
 corner and the model on the same PD, START and VIN waveforms, and compares the codes of the
 three inputs 50, 100 and 150 mV above the low end point.
 
@@ -841,5 +856,5 @@ the harmonics of 100 Hz and is counted as distortion.
 ngspice's transient analysis is noiseless, so noise_v is an estimate from ``.noise`` at
 the trip point. The model applies it as one static shift of the threshold a conversion.
 The parameters are nominal and carry no mismatch. The offset is read where the first
-stage balances, which in the schematic, with no mismatch, is at equal inputs, so offset_v
+stage balances, which with no mismatch is at equal inputs, so offset_v
 is 0 at every corner and the second stage's share of the trip error shows in delay_ns.
