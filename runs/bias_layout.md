@@ -77,7 +77,7 @@ SIGNOFF PASS, with the results below.
 | pex    | 249.6 fF of wiring (`bias.wiring_fF`), capacitance only                   |
 | spec   | `bias_startup_drawn` met at tt, ss_cold and ff_hot, worst 5.650 us at ss_cold |
 | faults | `bias_r1_foot_open` caught by lvs                                         |
-| lock   | not compared, because the worktree has no `../shared/lock`               |
+| lock   | not compared, because that tree had no `../shared/lock` beside it; it passed in the clean-clone CI run of commit 5665604 |
 
 `signoff/bias.limits.toml` is equal to the locked copy. signoff runs no antenna rules, and the
 locked row asks for no mismatch samples.

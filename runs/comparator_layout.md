@@ -188,8 +188,8 @@ nice -n 19 /usr/bin/time -f "%U %e" signoff run signoff/comparator.toml -j 1
 
 and ended in SIGNOFF PASS in 60.9 CPU-seconds (61.8 s of wall time). drc, lvs and pex passed,
 `comparator_range_drawn` read 1 V at tt, ss_cold and ff_hot, and lvs caught
-`comparator_replica_strap_open`. The lock check was not applicable, because the worktree has
-no `../shared/lock`. The block is 101.91 um x 116.15 um, `comparator.area_um2` is 11,836 um2 and
+`comparator_replica_strap_open`. The lock check was not applicable, because that tree had no
+`../shared/lock` beside it (it passed in the clean-clone CI run of commit 5665604). The block is 101.91 um x 116.15 um, `comparator.area_um2` is 11,836 um2 and
 `comparator.wiring_fF` is 412.2 fF. The wiring on the nets that set the delay, from the
 extraction of the same tree, is compared in the table below.
 
