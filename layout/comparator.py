@@ -238,9 +238,30 @@ SINK_PLAN = [("OOOOII", False), ("BAVAB", False), ("ABABA", True), ("BABAB", Fal
 SINKS = [units("n", 0.67, 8, [SINK_DRAIN[c] for c in plan], flip=flip, shift=ROW_SHIFT if flip else 0.0)
          for plan, flip in SINK_PLAN]
 
+class Pair:
+    """ABBA input pair whose inner gates are joined on met1 at their contacts
+    and rise as one stub over the middle drain, clear of the outer gates' stubs."""
+
+    def __init__(self, mos):
+        self.mos, self.width, self.height = mos, mos.width, mos.height
+        self.up, self.down = mos.up, mos.down
+
+    def draw(self, x, y, internal):
+        pins = self.mos.draw(x, y, internal)
+        inner = self.mos.gates[1]
+        joined = [p for p in pins if p[0] == inner]
+        low, high = joined[0][1], joined[-1][1]
+        bottom = joined[0][2]
+        rect("met1", low - STUB / 2, bottom, high + STUB / 2, bottom + 0.32)
+        middle = [p for p in pins if p[3] == "down" and low < p[1] < high][0][1]
+        outer = [p[1] for p in pins if p[0] == self.mos.gates[0]]
+        shields = [(SHIELD[1], snap((middle + gate) / 2), bottom + 0.46, "up") for gate in outer]
+        return [p for p in pins if p[0] != inner] + [(inner, middle, bottom, "up")] + shields
+
+
 # input pair ABBA, two fingers a side
 pair_dummy = Mos("plvt", 4, 0.35, ["VDD", "VDD"], ["VDD"])
-PAIR = Row([pair_dummy, Mos("plvt", 4, 0.35, ["F1", "TAIL", "F2", "TAIL", "F1"], ["INP", "INN", "INN", "INP"]),
+PAIR = Row([pair_dummy, Pair(Mos("plvt", 4, 0.35, ["F1", "TAIL", "F2", "TAIL", "F1"], ["INP", "INN", "INN", "INP"])),
             pair_dummy])
 
 # tail units with XM5 and XM6 in the middle
@@ -283,7 +304,9 @@ def channel(y, pins):
     order = [net for band in (rising - falling, rising & falling, falling - rising)
              for net in sorted(band, key=RANK.index)]
     first, shield, second = SHIELD
-    if first in order and second in order and shield not in order:
+    if first in order and second in order:
+        if shield in order:
+            order.remove(shield)
         order.insert(order.index(first) + 1, shield)
     track_y = {net: y + (i + 1) * TRACK_PITCH for i, net in enumerate(order)}
 
@@ -413,6 +436,7 @@ for net in TOP_PORTS:
     x = spine_x[net]
     rect("met3", x - 0.2, max(spine_y[net]), x + 0.2, top)
     kit.label(net, x, top - 0.2)
+rect("met3", vss_x - 0.2, max(spine_y["VSS"]), vss_x + 0.2, top)
 for net in LOCAL:
     kit.label(net, *probe_at[net], "text1")
 kit.finish(OUT)
