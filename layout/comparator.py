@@ -38,9 +38,9 @@ LOCAL        = ("A", "O1")
 BAR          = 0.26    # met1 bar of A and O1
 BAR_LIFT     = 1.9     # bars over the load's ring, away from the mirror's gates
 
-# Track order inside each band of a channel, F1 and F2 at its two ends. A VSS
-# track is added between INP and INN, which would otherwise couple the ramp
-# into the held input.
+# Track order inside each band of a channel, F1 and F2 at its two ends. The
+# VSS track always sits between INP and INN, which would otherwise couple the
+# ramp into the held input, and is added where the channel has none.
 RANK = ["F1", "INP", "INN", "IB", "VBP", "VCN", "O1", "A", "VSS", "VDD", "TAIL",
         "O2", "PDB", "PD", "OUT", "F2"]
 SHIELD = ("INP", "VSS", "INN")
@@ -240,7 +240,8 @@ SINKS = [units("n", 0.67, 8, [SINK_DRAIN[c] for c in plan], flip=flip, shift=ROW
 
 class Pair:
     """ABBA input pair whose inner gates are joined on met1 at their contacts
-    and rise as one stub over the middle drain, clear of the outer gates' stubs."""
+    and rise as one stub over the middle drain. A VSS stub rises on each side
+    of it, between the two inputs."""
 
     def __init__(self, mos):
         self.mos, self.width, self.height = mos, mos.width, mos.height
@@ -436,6 +437,10 @@ for net in TOP_PORTS:
     x = spine_x[net]
     rect("met3", x - 0.2, max(spine_y[net]), x + 0.2, top)
     kit.label(net, x, top - 0.2)
+
+# The VSS spine runs on to the top edge between the INP and INN ports. Without
+# it the two spines ran side by side for 39 um and held 1.4 fF between the ramp
+# and the held input.
 rect("met3", vss_x - 0.2, max(spine_y["VSS"]), vss_x + 0.2, top)
 for net in LOCAL:
     kit.label(net, *probe_at[net], "text1")

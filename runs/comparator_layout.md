@@ -285,3 +285,90 @@ fault patch apply unchanged. Every run below used `signoff/adc.toml` with `--sam
 | comparator_noise, noise_mv    |         | 0.1513  | 0.1564  | 0.25  | `/tmp/cmpdelay/ml_o4_c`        |
 
 The fourth unit adds a third of IB_COMP, about 0.33 uA or 0.6 uW at tt, to the comparator.
+
+## 9. Coupling between the inputs
+
+INN is the held input (HOLD, with 8 pF of C_H) and INP carries the ramp, which moves by about
+0.8 V during a conversion. On the tree of section 8 the extraction held 1.96 fF between INP and
+INN, enough to move HOLD by about 0.2 mV, and `th_droop.droop_counts` read 0.247 at tt against
+0.010 with the schematic comparator. Two places held nearly all of it. The VSS spine ended at
+its last track, so the INP and INN met3 spines ran side by side for 39 um above it at a 2 um
+pitch, with nothing between. In the input pair, the stubs of the inner (INN) gates rose beside
+those of the outer (INP) gates at 0.38 um spacing, and both INN stubs crossed under the INP
+track. The changes, and the INP to INN capacitance that `signoff extract signoff/comparator.toml
+comparator` gave after each, are listed below.
+
+| Change                                                                  | INP to INN (fF) |
+|-------------------------------------------------------------------------|----------------:|
+| none (section 8)                                                        | 1.96            |
+| VSS spine carried on to the top edge, between the INP and INN spines     | 0.52            |
+| INN gates joined on met1 at their contacts, one stub over the F2 drain   | 0.39            |
+| a VSS stub on each side of that stub, from the VSS track down to the pair | 0.22            |
+
+The pair keeps its ABBA order and end dummies, and no wire on O1, A or O2 moved. The VSS track
+in the channel above the pair now carries the two shield stubs, so it is placed between the INP
+and INN tracks there as well. The block stays 110.69 um x 116.15 um, `comparator.area_um2` stays
+12,856 um2, and `comparator.wiring_fF` rises from 416.5 fF to 420.8 fF, most of it INP and INN
+to VSS.
+
+The sign-off of the new layout (commit c1fa857) was run with
+
+```
+/usr/bin/time -f "%U %e" signoff run signoff/comparator.toml -j 4
+```
+
+and ended in SIGNOFF PASS in 67.5 CPU-seconds (24.1 s of wall time), with drc, lvs and pex
+passing, `comparator_range_drawn` at 1 V at every corner and `comparator_replica_strap_open`
+caught by lvs. The lock check was not applicable, because that tree had no `../shared/lock`
+beside it.
+
+Every bench below used `signoff/adc.toml` with `--samples 0`, so every block is extracted. The
+earlier figures were run on an export of commit 866c4c4 (the tree of section 8) into
+`/tmp/cmpinputs/*_before_*`, the later ones on the new layout into `/tmp/cmpinputs/*_after_*`.
+CPU and wall seconds are those of `/usr/bin/time -f "%U %e"` around each `signoff sim`.
+
+| Bench, figure                      | Corner           | Before  | After   | Limit | Run folder (after)                 |
+|------------------------------------|------------------|--------:|--------:|-------|------------------------------------|
+| th_droop, droop_counts             | tt               | 0.2473  | 0.0701  | 0.5   | `/tmp/cmpinputs/droop_after_tt`     |
+| th_droop, droop_counts             | tt, 70 C, 1.7 V  | 0.2472  | 0.0699  | 0.5   | `/tmp/cmpinputs/droop_after_tt`     |
+| th_droop, droop_counts             | ss_cold          | 0.2192  | 0.0598  | 0.5   | `/tmp/cmpinputs/droop_after_ss_cold` |
+| th_droop, droop_counts             | ss_cold, 70 C, 1.7 V | 0.2213 | 0.0618 | 0.5 | `/tmp/cmpinputs/droop_after_ss_cold` |
+| th_droop, droop_counts             | ff_hot           | 0.2808  | 0.0828  | 0.5   | `/tmp/cmpinputs/droop_after_ff_hot`  |
+| th_droop, droop_counts             | ff_hot, 70 C, 1.7 V | 0.2781 | 0.0801 | 0.5  | `/tmp/cmpinputs/droop_after_ff_hot`  |
+| comparator_range, top_v (V)        | tt               | 1       | 1       | 0.9   | `/tmp/cmpinputs/comparator_range_after_tt` |
+| comparator_range, trip_ref_mv      | tt               | 1.3650  | 1.3649  |       | `/tmp/cmpinputs/comparator_range_after_tt` |
+| comparator_noise, noise_mv         | tt               | 0.1528  | 0.1528  | 0.25  | `/tmp/cmpinputs/comparator_noise_after_tt` |
+| model_linearity, delay_ns          | tt               | 153.86  | 153.73  |       | `/tmp/cmpinputs/ml_after_tt`        |
+| model_linearity, dnl_lsb           | tt               | 0.3786  | 0.3787  | 0.5   | `/tmp/cmpinputs/ml_after_tt`        |
+| model_linearity, missing_codes     | tt               | 0       | 0       | 0     | `/tmp/cmpinputs/ml_after_tt`        |
+
+The held input still moves more than with the schematic comparator (0.070 against 0.010 count
+at tt). The 0.22 fF left between INP and INN accounts for about 0.025 count of it. The largest
+remaining couplings of INN to nets that move during a conversion sit in the pair strip itself,
+0.30 fF to TAIL and 0.23 fF to F2, matched on the INP side by 0.34 fF to TAIL and 0.21 fF to F1.
+Their share of the droop was not measured.
+
+Both planted faults still apply. `tests/faults/comparator_replica_strap_open.patch` applies
+unchanged, and the layout hunk of `tests/faults/comparator_tail_off.patch` moves from line 244 to
+line 265. On a copy patched with the tail fault and rebuilt with `make -B gds`
+(`/tmp/cmpinputs/patchtest`), `signoff extract signoff/comparator.toml comparator` still matches
+and `comparator_noise` at tt reads 0.5132 mV against 0.1528 mV clean
+(`/tmp/cmpinputs/noise_tail_tt`).
+
+The CPU and wall seconds of each bench run are given below. The `th_droop` runs simulate two
+corners at once, so their CPU time exceeds their wall time. The first `th_droop` runs of the new
+layout at ss_cold and ff_hot were not timed, and the tt run was repeated for its time
+(`/tmp/cmpinputs/droop_after2_tt`, same figures).
+
+| Bench             | Corner  | CPU before (s) | Wall before (s) | CPU after (s) | Wall after (s) |
+|-------------------|---------|---------------:|----------------:|--------------:|---------------:|
+| th_droop          | tt      | 28.77          | 18.89           | 24.31         | 15.96          |
+| th_droop          | ss_cold | 27.13          | 16.92           |               |                |
+| th_droop          | ff_hot  | 25.34          | 15.75           |               |                |
+| comparator_range  | tt      | 25.91          | 26.54           | 26.07         | 26.59          |
+| comparator_noise  | tt      | 17.72          | 18.35           | 14.79         | 15.52          |
+| model_linearity   | tt      | 190.92         | 192.37          | 197.69        | 199.35         |
+
+The `model_linearity` times are those of `/tmp/cmpinputs/model_linearity_before_tt` and of a
+repeat of the later run (`/tmp/cmpinputs/ml_after2_tt`), both with the figures of the table
+above.
