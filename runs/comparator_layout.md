@@ -350,7 +350,7 @@ Their share of the droop was not measured.
 
 Both planted faults still apply. `tests/faults/comparator_replica_strap_open.patch` applies
 unchanged, and the layout hunk of `tests/faults/comparator_tail_off.patch` moves from line 244 to
-line 265. On a copy patched with the tail fault and rebuilt with `make -B gds`
+line 266. On a copy patched with the tail fault and rebuilt with `make -B gds`
 (`/tmp/cmpinputs/patchtest`), `signoff extract signoff/comparator.toml comparator` still matches
 and `comparator_noise` at tt reads 0.5132 mV against 0.1528 mV clean
 (`/tmp/cmpinputs/noise_tail_tt`).
