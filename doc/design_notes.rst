@@ -447,3 +447,11 @@ given for each.
    as the cause. O1 and A now close in met1 bars above the load, O2 stays out of the bottom
    channel, XM17 is at minimum width, and the gain stage's sink is four units, for 153.9 ns
    and 0.38 LSB at tt (``runs/comparator_layout.md``, sections 7 and 8).
+
+2.62 Held input moved by the ramp through the comparator's wiring
+   With the comparator extracted, the held input change rose from 0.010 count to 0.281 count
+   at ff_hot. The extraction held 1.96 fF between INP, which carries the ramp, and INN, which
+   is HOLD: the INP and INN met3 spines ran side by side for 39 um where the VSS spine ended,
+   and the inner gates' stubs of the input pair rose beside the outer ones. The VSS spine now
+   runs on between the two, the INN gates rise as one stub between VSS shields, and 0.22 fF is
+   left, for 0.083 count at ff_hot (``runs/comparator_layout.md``, section 9).
