@@ -288,7 +288,7 @@ The source of each figure is one of the following.
 * Flow: the controller's OpenROAD flow.
 
 Every figure below comes from the whole sign-off run that CI made on a clean clone of
-commit 5665604 on 2026-12-26, which ended in SIGNOFF PASS.
+commit fdee952 on 2026-12-26, which ended in SIGNOFF PASS.
 
 The specification's rows are listed in the table below with the worst figure over tt,
 ss_cold and ff_hot, or over the 40 samples of each corner for the mismatch rows. Stretch
@@ -309,157 +309,157 @@ rows gate nothing, and rows marked as reported have no limit.
      - 0.320 mV
      - ss_cold
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Count at which the ramp crosses the high end point
      - at most 1023
      - 925.1
      - ss_cold
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Ramp INL, every sample of a 40-run mismatch set
      - at most 0.8 mV
      - 0.343 mV
      - ss_cold, sample 35
      - extracted blocks
-     - 5665604
+     - fdee952
    * - High end point count, every sample of a 40-run mismatch set
      - at most 1023
      - 953.1
      - ss_cold, sample 28
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Power-down release to ramp current within 0.1 % of final
      - at most 20 us
      - 8.19 us
      - ss_cold
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Phase margin of the V-to-I converter loop
      - at least 60 deg
      - 84.0 deg
      - ff_hot
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Supply ramp to bias current within 1 % of final
      - at most 20 us
      - 5.65 us
      - ss_cold
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Held input change over one conversion, in nominal counts
      - at most 0.5
-     - 0.281
+     - 0.0828
      - ff_hot
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Highest input at which the comparator trips within one count
      - at least 0.9 V
      - 1.0 V, the highest level tested
      - every corner
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Comparator input noise, 1 kHz to 10 MHz, at its trip point
      - at most 0.25 mV
      - 0.156 mV
      - ff_hot
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Codes for 50, 100 and 150 mV against the nominal-slope codes
      - at most 8
      - 1
      - tt
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Difference of the two code steps, scaled by the measured slope
      - at most 3
      - 1.07
      - ff_hot
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Active power with the reference current
      - at most 80 uW
      - 31.6 uW
      - tt
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Power-down current of the analog blocks
      - at most 200 nA
      - 0.588 nA
      - ff_hot
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Model codes against whole-circuit codes
      - at most 2
      - 1
      - tt
      - model and whole circuit
-     - 5665604
+     - fdee952
    * - Model DNL at the worst corner (stretch)
      - at most 0.5
-     - 0.379
-     - tt
+     - 0.481
+     - ss_cold
      - model
-     - 5665604
+     - fdee952
    * - Model missing codes at the worst corner (stretch)
      - at most 0
      - 0
      - every corner
      - model
-     - 5665604
+     - fdee952
    * - Model SNDR, 100 Hz full-span sine at 4 kS/s, comparator noise included (stretch)
      - at least 56 dB
-     - 57.6 dB
+     - 57.8 dB
      - ss_cold
      - model
-     - 5665604
+     - fdee952
    * - Failures of the self-checking controller bench
      - at most 0
      - 0
      - no analog corner
      - logic
-     - 5665604
+     - fdee952
    * - Unknown outputs after reset
      - at most 0
      - 0
      - no analog corner
      - logic
-     - 5665604
+     - fdee952
    * - Worst setup slack, slow and fast, 5 % derate
      - at least 0 ns
      - 58.2 ns
      - no analog corner
      - flow
-     - 5665604
+     - fdee952
    * - Worst hold slack, slow and fast, 5 % derate
      - at least 0 ns
      - 0.206 ns
      - no analog corner
      - flow
-     - 5665604
+     - fdee952
    * - Violations after detailed routing
      - at most 0
      - 0
      - no analog corner
      - flow
-     - 5665604
+     - fdee952
    * - Gain error, untrimmed (reported)
      - no limit
      - -6.25 to 3.57 %
      - every corner
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Offset at the low end point, untrimmed (reported)
      - no limit
      - -2 to 0.5
      - every corner
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Ramp generator area (reported)
      - no limit
      - 68,075 um2
      - layout
      - drawn layout
-     - 5665604
+     - fdee952
 
 The model's codes and the circuit's are listed in the table below for each corner of the
 agreement bench.
@@ -482,10 +482,10 @@ agreement bench.
      - 0
    * - ff_hot
      - 53, 106, 158
-     - 54, 105, 158
+     - 54, 106, 158
      - 1
 
-The model's DNL is 0.379, 0.352 and 0.065 LSB and its SNDR 59.1, 57.6 and 58.7 dB at tt,
+The model's DNL is 0.379, 0.481 and 0.065 LSB and its SNDR 58.8, 57.8 and 58.9 dB at tt,
 ss_cold and ff_hot. The DNL is resolved to an eighth of an LSB, the step of the input
 sweep. The controller's testbench and reset test run once with no analog corner, and the
 testbench runs the model with its tt defaults and no comparator noise.
@@ -508,55 +508,55 @@ listed in the table below.
      - 0 V, the lowest level tested
      - every corner
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Held input change over one conversion at 1.7 V and 70 C, in nominal counts
      - at most 0.5
-     - 0.278
+     - 0.0801
      - ff, 1.7 V, 70 C
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Error of a 0.1 V to 0.9 V step after the 16-clock track window, in nominal counts
      - at most 0.5
      - 0.0304
      - ss_cold
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Code of an input at the low end point, which must not read full scale
      - at most 8
      - 1
      - ff_hot
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Second ramp start against the first, after an overrange ramp and the shortest reset window, in counts
      - at most 0.25
-     - 0.00233
+     - 0.00234
      - ss_cold
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Highest ramp voltage after power-down is entered from an overrange conversion, below the lowest supply
      - at most 1.7 V
      - 1.20 V
      - ff_hot
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Code of an input converted from sleep in auto power-down mode against the same input converted awake
      - at most 1
      - 0
      - every corner
      - extracted blocks
-     - 5665604
+     - fdee952
    * - Whole-macro power converting continuously, with the routed controller under recorded activity
      - at most 80 uW
      - 44.5 uW
      - tt
      - extracted blocks, routed controller
-     - 5665604
+     - fdee952
 
 4. Power
 --------
 
 The power of each block at tt in continuous mode is listed in the table below. Every figure
-comes from the ``macro_power`` bench in the sign-off run of commit 5665604. The bench runs the
+comes from the ``macro_power`` bench in the sign-off run of commit fdee952. The bench runs the
 whole circuit at tt through the ``adc_convert`` sequence (wake-up, then conversions of 150,
 200, 250 and 100 mV), then one auto-mode conversion of 0.5 V from sleep, with a 0 V sense
 source in each block's supply. Each block's power is its supply energy over the window of
@@ -685,7 +685,7 @@ own sign-off reports it (``runs/area.md``, section 5). The layouts are shown in
      - layout, ``signoff/comparator.toml``
    * - Controller core, 74.98 um x 73.44 um
      - 5,507
-     - placed and routed, flow run 5665604
+     - placed and routed, flow run fdee952
    * - Blocks together
      - 103,173
      -

@@ -47,8 +47,8 @@ leg's clock passes a kit gate that holds it low while the analog blocks sleep.
 ## 2 Results
 
 The table below is the `spec/table.md` of `signoff run signoff/adc.toml` in the run that
-`.ci/run` made on a clean clone of commit 5665604 (2026-12-26, 41 min 44 s on 8 cores and
-300 CPU-minutes of user time). The run ends in SIGNOFF PASS, with the three planted faults of
+`.ci/run` made on a clean clone of commit fdee952 (2026-12-26, 43 min 40 s on 8 cores and
+318 CPU-minutes of user time). The run ends in SIGNOFF PASS, with the three planted faults of
 `signoff/adc.toml` caught. All five analog blocks are simulated from their drawn layouts,
 extracted by Magic with capacitance only, in every bench that holds them, and the estimated
 wire loads between the blocks stay in `spice/adc_core.spice` and the model's block run until a
@@ -63,24 +63,24 @@ eight rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Ramp INL against a best-fit line over 0.1 to 0.9 V | at most 0.8 | 0.31988 | mV | ss_cold | 0.22107 | 0.31988 | met on the schematic | extracted blocks |
+| Ramp INL against a best-fit line over 0.1 to 0.9 V | at most 0.8 | 0.31991 | mV | ss_cold | 0.22111 | 0.31991 | met on the schematic | extracted blocks |
 | Count at which the ramp crosses the high end point | at most 1023 | 925.06 |  | ss_cold | 836.05 | 925.06 | met on the schematic | extracted blocks |
-| Ramp INL, every sample of a 40-run mismatch set | at most 0.8 | 0.34284 | mV | ss_cold sample 35 | 0.20176 | 0.34284 | met on the schematic | extracted blocks |
+| Ramp INL, every sample of a 40-run mismatch set | at most 0.8 | 0.34288 | mV | ss_cold sample 35 | 0.20181 | 0.34288 | met on the schematic | extracted blocks |
 | High end point count, every sample of a 40-run mismatch set | at most 1023 | 953.08 |  | ss_cold sample 28 | 797.04 | 953.08 | met on the schematic | extracted blocks |
-| Power-down release to ramp current within 0.1 % of final | at most 20 | 8.1895 | us | ss_cold | 3.6078 | 8.1895 | met on the schematic | extracted blocks |
-| Phase margin of the V-to-I converter loop | at least 60 | 84.033 | deg | ff_hot | 84.033 | 95.835 | met on the schematic | extracted blocks |
+| Power-down release to ramp current within 0.1 % of final | at most 20 | 8.1895 | us | ss_cold | 3.6038 | 8.1895 | met on the schematic | extracted blocks |
+| Phase margin of the V-to-I converter loop | at least 60 | 84.034 | deg | ff_hot | 84.034 | 95.836 | met on the schematic | extracted blocks |
 | Supply ramp to bias current within 1 % of final | at most 20 | 5.6504 | us | ss_cold | 3.8379 | 5.6504 | met | extracted blocks |
-| Held input change over one conversion, in nominal counts | at most 0.5 | 0.28078 |  | ff_hot | 0.21918 | 0.28078 | met on the schematic | extracted blocks |
+| Held input change over one conversion, in nominal counts | at most 0.5 | 0.082768 |  | ff_hot | 0.059808 | 0.082768 | met on the schematic | extracted blocks |
 | Highest input at which the comparator trips within one count | at least 0.9 | 1 | V | tt | 1 | 1 | met on the schematic | extracted blocks |
 | Comparator input noise, 1 kHz to 10 MHz, at its trip point | at most 0.25 | 0.15636 | mV | ff_hot | 0.15128 | 0.15636 | met on the schematic | extracted blocks |
 | Codes for 50, 100 and 150 mV against the nominal-slope codes | at most 8 | 1 |  | tt | 1 | 1 | met on the schematic | extracted blocks |
-| Difference of the two code steps, scaled by the measured slope | at most 3 | 1.0693 |  | ff_hot | 2.7402e-14 | 1.0693 | met on the schematic | extracted blocks |
-| Active power with the reference current | at most 80 | 31.611 | uW | tt | 31.611 | 31.611 | met on the schematic | extracted blocks |
-| Power-down current of the analog blocks | at most 200 | 0.58792 | nA | ff_hot | 0.25505 | 0.58792 | met on the schematic | extracted blocks |
+| Difference of the two code steps, scaled by the measured slope | at most 3 | 1.0692 |  | ff_hot | 2.7401e-14 | 1.0692 | met on the schematic | extracted blocks |
+| Active power with the reference current | at most 80 | 31.608 | uW | tt | 31.608 | 31.608 | met on the schematic | extracted blocks |
+| Power-down current of the analog blocks | at most 200 | 0.58815 | nA | ff_hot | 0.25553 | 0.58815 | met on the schematic | extracted blocks |
 | Model codes against whole-circuit codes | at most 2 | 1 |  | tt | 0 | 1 | met on the schematic | model, block runs on the extracted blocks, and the whole circuit |
-| Model DNL at the worst corner | at most 0.5 | 0.37858 |  | tt | 0.064543 | 0.37858 | met on the schematic (stretch) | model, block runs on the extracted blocks |
+| Model DNL at the worst corner | at most 0.5 | 0.4813 |  | ss_cold | 0.064674 | 0.4813 | met on the schematic (stretch) | model, block runs on the extracted blocks |
 | Model missing codes at the worst corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) | model, block runs on the extracted blocks |
-| Model SNDR, 100 Hz full-span sine at 4 kS/s, comparator noise included | at least 56 | 57.634 | dB | ss_cold | 57.634 | 59.075 | met on the schematic (stretch) | model, block runs on the extracted blocks |
+| Model SNDR, 100 Hz full-span sine at 4 kS/s, comparator noise included | at least 56 | 57.774 | dB | ss_cold | 57.774 | 58.894 | met on the schematic (stretch) | model, block runs on the extracted blocks |
 | Failures of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met | controller in Icarus |
 | Unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | controller in Icarus |
 | Worst setup slack, slow and fast, 5 % derate | at least 0 | 58.185 | ns | tt | 58.185 | 58.185 | met | controller's routed layout |
@@ -90,13 +90,13 @@ eight rows are the project's own.
 | Offset at the low end point, untrimmed | no limit | -1 |  | tt | -2 | 0.5 | measured on the schematic (stretch) | extracted blocks |
 | Ramp generator area | no limit | 68075 | um2 | the bounding box of ramp_gen | 68075 | 68075 | measured (stretch) | layout |
 | Lowest input at which the comparator trips within one count | at most 0.1 | 0 | V | tt | 0 | 0 | met on the schematic | extracted blocks |
-| Held input change over one conversion at 1.7 V and 70 C, in nominal counts | at most 0.5 | 0.2781 |  | ff_hot temp=70 vdd=1.7 | 0.22131 | 0.2781 | met on the schematic | extracted blocks |
+| Held input change over one conversion at 1.7 V and 70 C, in nominal counts | at most 0.5 | 0.08008 |  | ff_hot temp=70 vdd=1.7 | 0.061824 | 0.08008 | met on the schematic | extracted blocks |
 | Error of a 0.1 V to 0.9 V step after the 16-clock track window, in nominal counts | at most 0.5 | 0.030352 |  | ss_cold | 0 | 0.030352 | met on the schematic | extracted blocks |
 | Code of an input at the low end point, which must not read full scale | at most 8 | 1 |  | ff_hot | 0 | 1 | met on the schematic | extracted blocks |
-| Second ramp start against the first, after an overrange ramp and the shortest reset window, in counts | at most 0.25 | 0.0023293 |  | ss_cold | 1.5165e-05 | 0.0023293 | met on the schematic | extracted blocks |
+| Second ramp start against the first, after an overrange ramp and the shortest reset window, in counts | at most 0.25 | 0.0023366 |  | ss_cold | 1.8304e-05 | 0.0023366 | met on the schematic | extracted blocks |
 | Highest ramp voltage after power-down is entered from an overrange conversion, below the lowest supply | at most 1.7 | 1.2 | V | ff_hot | 1.1985 | 1.2 | met on the schematic | extracted blocks |
 | Code of an input converted from sleep in auto power-down mode against the same input converted awake | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic | extracted blocks |
-| Whole-macro power converting continuously: analog blocks, reference, boundary buffers and the routed controller under recorded activity | at most 80 | 44.468 | uW | tt | 44.468 | 44.468 | met on the schematic | extracted blocks, and the routed controller under recorded activity |
+| Whole-macro power converting continuously: analog blocks, reference, boundary buffers and the routed controller under recorded activity | at most 80 | 44.465 | uW | tt | 44.465 | 44.465 | met on the schematic | extracted blocks, and the routed controller under recorded activity |
 
 The active-power row judges the analog blocks and the boundary buffers, because d_cosim draws
 no current. The project row `macro_power` adds the controller, measured by OpenSTA on its
@@ -125,9 +125,10 @@ sink unit so that its trip delay leaves code 1 its width (`runs/comparator_layou
 section 8). `runs/power.md` lists why each block stays where it is. The controller draws
 13.3 uW converting, above its earlier budget of 11 uW (`runs/controller_power.md`).
 
-The held input change rose from 0.010 count on the schematic comparator to 0.281 count at
-ff_hot with the comparator extracted, against 0.5. The drawn comparator holds about 2 fF
-between INP and INN, and the ramp on INP couples through it into HOLD.
+The held input change is 0.083 count at ff_hot with the comparator extracted, against 0.010
+on its schematic and the limit of 0.5. The ramp on INP couples into HOLD through the 0.22 fF
+that the drawn comparator leaves between INP and INN, where its first layout held 1.96 fF
+(design note 2.62).
 
 Each drawn block is signed off alone by its own configuration in the same CI run, and each ends
 in SIGNOFF PASS: DRC with no error in the KLayout deck and Magic's full rules, an LVS match by
@@ -140,7 +141,7 @@ plane (design note 2.58). The results are listed below.
 | Block | Configuration | Locked row | tt | ss_cold | ff_hot | Wiring (fF) | Size (um) | Area (um2) |
 |---|---|---|---:|---:|---:|---:|---|---:|
 | Ramp generator | `signoff/ramp_gen.toml` | V-to-I phase margin, at least 60 deg | 90.2 | 95.8 | 84.0 | 4,375 | 193.12 x 352.50 | 68,075 |
-| Comparator | `signoff/comparator.toml` | top of the range, at least 0.9 V | 1.0 | 1.0 | 1.0 | 417 | 110.69 x 116.15 | 12,856 |
+| Comparator | `signoff/comparator.toml` | top of the range, at least 0.9 V | 1.0 | 1.0 | 1.0 | 421 | 110.69 x 116.15 | 12,856 |
 | Track-and-hold | `signoff/track_hold.toml` | held input change, at most 0.5 count | 0.040 | 0.033 | 0.047 | 795 | 86.67 x 73.07 | 6,333 |
 | Ladder | `signoff/ladder.toml` | high end point count, at most 1023 | 887.1 | 924.1 | 836.0 | 89 | 36.86 x 80.41 | 2,964 |
 | Bias | `signoff/bias.toml` | start-up time, at most 20 us | 4.40 | 5.65 | 3.84 | 250 | 75.77 x 98.17 | 7,438 |
@@ -179,12 +180,12 @@ channel below each row and met3 spines where a net spans rows.
 ![Ladder layout](doc/img/ladder_layout.png)
 ![Bias layout](doc/img/bias_layout.png)
 
-The run took 2504 s of wall time and 300 CPU-minutes of user time, against 30 minutes and
-200 CPU-minutes, so the CI budget is not met. The 123 ramp runs took 102 s each on average,
+The run took 2620 s of wall time and 318 CPU-minutes of user time, against 30 minutes and
+200 CPU-minutes, so the CI budget is not met. The 123 ramp runs took 110 s each on average,
 against 80 s before the four blocks were drawn, of which the extracted neighbours account for
-about 9 % and a slower machine for the rest: the first pass's `adc_convert` deck took 143.6
+about 9 % and a slower machine for the rest: the first pass's `adc_convert` deck took 154.5
 CPU-s right after the run, against 123 s at noon and 113 s when the budget was last met. Scaled
-to that speed the run would take some 237 CPU-minutes. The ramp bench's 120 mismatch runs alone
+to that speed the run would take some 233 CPU-minutes. The ramp bench's 120 mismatch runs alone
 take about 200 CPU-minutes here, and the solver settings that would shorten them moved a figure
 (`runs/ci_time.md`, section 12). On a machine with 2 cores at this speed the whole run would pass
 the 120-minute limit of CI.

@@ -695,3 +695,28 @@ The ramp bench grew by 28 % per run, of which the extracted neighbours account f
 200 CPU-minutes here, and every setting of section 12.3 that would cut them moved a figure. On
 a machine with 2 cores at this speed the run would take some 150 minutes, over the 120 minutes
 at which CI is cut.
+
+### 12.6 Whole sign-off run after the comparator's input shielding
+
+The comparator's INP and INN were then parted by VSS shields (`runs/comparator_layout.md`,
+section 9), and `bash .ci/run` was made again on a clean clone of commit fdee952, started at
+15:27 on 2026-12-26 with nothing else running. All six configurations ended in SIGNOFF PASS with
+every planted fault caught. The run took 2620 s of wall time and 318 CPU-minutes of user time
+(2.4 of system time), and the yardstick deck took 154.5 CPU-s alone right after it
+(`/tmp/pwr/yard_1613`, 31,310 time points), so the machine was slower again. Scaled to the speed
+at which the budget was last met, the run would take some 233 CPU-minutes.
+
+| Bench            | Runs | Seconds | Each (s) |
+|------------------|-----:|--------:|---------:|
+| ramp_inl         |  123 |   13514 |      110 |
+| pd_current       |    3 |    1184 |      395 |
+| auto_convert     |    3 |     771 |      257 |
+| adc_convert      |    3 |     732 |      244 |
+| model_agreement  |    3 |     655 |      218 |
+| model_linearity  |    3 |     576 |      192 |
+| model_sndr       |    3 |     516 |      172 |
+| macro_power      |    1 |     376 |      376 |
+| wakeup           |    3 |     302 |      101 |
+| logic_flow       |    1 |     159 |      159 |
+
+The CI budget is not met by this run either.
