@@ -372,3 +372,10 @@ layout at ss_cold and ff_hot were not timed, and the tt run was repeated for its
 The `model_linearity` times are those of `/tmp/cmpinputs/model_linearity_before_tt` and of a
 repeat of the later run (`/tmp/cmpinputs/ml_after2_tt`), both with the figures of the table
 above.
+
+In the clean-clone CI run of commit fdee952, which holds this layout, `model_linearity` read a
+delay of 153.73, 153.04 and 148.86 ns and a DNL of 0.379, 0.481 and 0.065 LSB at tt, ss_cold
+and ff_hot, with no missing code, and `th_droop` read 0.083 count at worst (ff_hot). Against
+section 8 the delay rose by 5.3 ns at ss_cold and 5.3 ns at ff_hot, though not at tt, and the
+ss_cold DNL went from 0.352 to 0.481 LSB, one input step more, inside its 0.5 LSB. The cause of
+the rise at those two corners was not looked into.
