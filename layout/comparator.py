@@ -1,8 +1,6 @@
 # ============================================================================
 # comparator.py   layout of the folded-cascode comparator
 # ============================================================================
-import math
-
 import kit
 from kit import Mos, RES_HEAD, SD_END, STUB, TAP_WIDTH, rect, res_strip, snap, square, stack, tap_ring
 
@@ -48,14 +46,6 @@ SHIELD = ("INP", "VSS", "INN")
 kit.begin("comparator")
 
 
-def ring(x0, y0, x1, y1, tap):
-    """Tap ring with its sides a whole number of 10 nm long. The kit centres its
-    contacts on each side, and an odd length puts them off the grid."""
-    x1 = x0 + math.ceil((x1 - x0) / 0.01 - 1e-6) * 0.01
-    y1 = y0 + math.ceil((y1 - y0) / 0.01 - 1e-6) * 0.01
-    return tap_ring(x0, y0, x1, y1, tap)
-
-
 # ----------------------------------------------------------------------------
 # Cascode bias: XR1 as series strips between dummies, replica XM7 under the
 # strip that ends on VCR
@@ -77,7 +67,7 @@ class BiasArm:
         top_y = sy + RES_LENGTH + 2 * RES_HEAD - 0.16
         for layer, grow in (("npc", 0.095), ("psdm", 0.11), ("rpm", 0.2)):
             rect(layer, xs[0] - 0.175 - grow, sy - grow, xs[-1] + 0.175 + grow, top_y + grow)
-        pins = [ring(inner_x, inner_y, x + self.width - TAP_WIDTH, y + self.height - TAP_WIDTH, "ptap")]
+        pins = [tap_ring(inner_x, inner_y, x + self.width - TAP_WIDTH, y + self.height - TAP_WIDTH, "ptap")]
 
         # dummies to the ring, active strips in series from VCN down to VCR
         for i in (0, len(xs) - 1):
@@ -392,7 +382,7 @@ for tap, rows, side in GROUPS:
         channels[-1][1].extend(p for p in pins if p[3] == "down")
         right = max(right, row.end)
         y += row.height
-    channels[0][1].append(ring(X0 - RING_GAP, ring_y + TAP_WIDTH, right + RING_GAP, y + 0.45, tap))
+    channels[0][1].append(tap_ring(X0 - RING_GAP, ring_y + TAP_WIDTH, right + RING_GAP, y + 0.45, tap))
     for channel_y, channel_pins in channels:
         channel(channel_y, channel_pins)
     rising = [p for p in strap(pins, "up", rail, y + 0.45 + TAP_WIDTH / 2) if p[3] == "up"]
@@ -423,7 +413,7 @@ for net, x in spine_x.items():
 
 box = kit.top.dbbox()
 gx0, gy0, gx1, gy1 = box.left - 1.5, box.bottom - 1.5, box.right + 1.5, box.top + 1.5
-ring(gx0, gy0, gx1, gy1, "ptap")
+tap_ring(gx0, gy0, gx1, gy1, "ptap")
 vss_x = spine_x["VSS"]
 square("mcon", vss_x, gy0 - TAP_WIDTH / 2, 0.17)
 stack(vss_x, gy0 - TAP_WIDTH / 2, 1, 3)

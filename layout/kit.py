@@ -5,6 +5,7 @@
 #          each block script imports these; placement, matching and wiring stay
 #          in the block's own script.
 # ============================================================================
+import math
 import os
 
 import klayout.db as db
@@ -174,6 +175,11 @@ def tap_strip(x0, x1, y, tap):
 
 
 def tap_ring(x0, y0, x1, y1, tap):
+    """Ring inside which x0..x1, y0..y1 stays clear. Its sides are rounded up to
+    a whole number of 10 nm, because the contacts are centred on each side and
+    an odd length puts them off the grid."""
+    x1 = x0 + math.ceil((x1 - x0) / 0.01 - 1e-6) * 0.01
+    y1 = y0 + math.ceil((y1 - y0) / 0.01 - 1e-6) * 0.01
     net = "VDD" if tap == "ntap" else "VSS"
     implant = "nsdm" if tap == "ntap" else "psdm"
     t = TAP_WIDTH
