@@ -395,8 +395,8 @@ given for each.
 2.53 Contacts off the grid in tap rings
    ``tap_ring`` centres its contacts along each side, so a ring whose side is an odd
    multiple of 5 nm long put contacts half a grid step off, and snapping made them
-   0.165 um wide (licon.1, licon.3). The bias, comparator and ladder scripts round their
-   ring boxes to 10 nm, or to 0.1 um for the outer guard rings.
+   0.165 um wide (licon.1, licon.3). ``tap_ring`` now rounds each side up to a whole
+   10 nm, and the bias and ladder scripts also put their outer rings on a 0.1 um grid.
 
 2.54 Bias start-up slowed by its wiring
    The first bias layout ran the start-up nets on spine lines with 11 to 14 fF each and vng
