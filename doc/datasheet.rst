@@ -88,7 +88,7 @@ The pins of the macro are listed in the table below. Digital pins swing from VSS
    * - VREF
      - input
      - 1.2 V
-     - Reference. The ladder draws 5.0 uA from it at tt and opens in power-down.
+     - Reference. The ladder draws 2.0 uA from it at tt and opens in power-down.
    * - VIN
      - input
      - 0.1 V to 0.9 V
@@ -156,7 +156,8 @@ The timing is listed in the table below in rising edges of CLK, which are 100 ns
    * - Release to the first edge that samples the comparator high
      - code + 1
    * - Release to EOC rising with D9 to D0 updated
-     - code + 3, or 1026 with code 1023 if the comparator never trips
+     - code + 3, or 2 with code 0 if the comparator is high at the release, or 1026 with
+       code 1023 if the comparator never trips
    * - EOC rising to the earliest next release (track window)
      - 17
    * - PD falling to READY rising
@@ -172,7 +173,8 @@ high. One START edge that arrives during a wake-up is kept, and its conversion f
 wake-up at once, so a request made together with a PD release or a change of mode is not
 lost. A START edge that arrives while a conversion runs or inside the track window, with
 READY low, is ignored and is not queued. A START held high converts once. A START that is
-already high when PD falls starts nothing until it is lowered and raised again.
+already high when PD falls counts as an edge during the wake-up, so one conversion follows
+the wake-up.
 
 2.3 Power-on and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -219,7 +221,8 @@ listed in the table below in rising edges of CLK.
    * - Taken edge to hold and ramp release
      - 200
    * - Release to EOC rising with D9 to D0 updated, blocks asleep
-     - code + 3, or 1026 with code 1023 if the comparator never trips
+     - code + 3, or 2 with code 0 if the comparator is high at the release, or 1026 with
+       code 1023 if the comparator never trips
    * - START rising to the next START edge that can be taken
      - at most 3 + 200 + 1026 = 1229, 122.9 us
 
