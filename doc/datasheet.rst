@@ -88,7 +88,8 @@ The pins of the macro are listed in the table below. Digital pins swing from VSS
    * - VREF
      - input
      - 1.2 V
-     - Reference. The ladder draws 2.0 uA from it at tt and opens in power-down.
+     - Reference. The ladder draws 2.0 uA from it at tt (section 4, extracted blocks) and
+       opens in power-down.
    * - VIN
      - input
      - 0.1 V to 0.9 V
